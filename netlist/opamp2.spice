@@ -1,0 +1,30 @@
+.subckt opamp2 inp inn out vbn pd vdd vss
+
+* power-down inverter
+xinvp pdb pd vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; minimum, static gate
+xinvn pdb pd vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u ; minimum, static gate
+
+* local sink gate, cut from vbn and grounded in power-down
+xpass vbn pdb bias vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; carries no dc current
+xgnd bias pd vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; carries no dc current
+
+* input stage
+xtail tail bias vss vss sg13_hv_nmos w=10u l=2u ng=10 ad=1.45p as=1.74p pd=12.9u ps=15.48u ; 10 units, 10 ua
+xm1 mir inn tail vss sg13_hv_nmos w=80u l=1u ng=8 ad=11.6p as=14.5p pd=82.32u ps=102.9u ; weak inversion for gm, area for flicker noise
+xm2 first inp tail vss sg13_hv_nmos w=80u l=1u ng=8 ad=11.6p as=14.5p pd=82.32u ps=102.9u ; matches xm1
+xm3 mir mir vdd vdd sg13_hv_pmos w=8u l=2u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u ; lower gm than the pair for noise
+xm4 first mir vdd vdd sg13_hv_pmos w=8u l=2u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u ; vsg near that of xm6 keeps the systematic offset small
+
+* output stage
+xm6 out first vdd vdd sg13_hv_pmos w=96u l=1u ng=6 ad=13.92p as=18.56p pd=97.74u ps=130.32u ; wide, so the miller node carries little second harmonic
+xm7 out bias vss vss sg13_hv_nmos w=24u l=2u ng=24 ad=3.48p as=3.77p pd=30.96u ps=33.54u ; 24 units, sinks the 15 ua peak with margin
+
+* miller compensation
+xrz first zero vss rppd w=0.5u l=30u b=0 ; 15 kohm puts the zero in the left half-plane
+xcc zero out cap_cmim w=36u l=36u ; 1.95 pF, loop crossover 4 to 7 mhz with the 2 pF load
+
+* power-down pull-ups
+xoffm mir pdb vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; off in operation
+xofff first pdb vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; holds xm6 off
+
+.ends opamp2

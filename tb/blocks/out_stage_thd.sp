@@ -1,0 +1,63 @@
+out_stage_thd: distortion of the followers and the difference amplifier at 1 Vpp differential, 100 kHz
+* run from the project root with PDK=ihp-sg13g2 and the kit's .spiceinit: ngspice -b tb/blocks/out_stage_thd.sp
+* slow_cold: mos_ss, res_wcs, cap_wcs, .temp -40, vdd=2.7
+* fast_hot: mos_ff, res_bcs, cap_bcs, .temp 125, vdd=3.6
+
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include netlist/opamp2.spice
+.include netlist/out_buf.spice
+.temp 27
+.param vdd=3.3 vdd_core=1.2
+.option method=gear reltol=1e-5 abstol=1e-13 vntol=1e-8
+
+vdd vdd 0 {vdd}
+vpd pd 0 0
+
+* stand-in bias: diode-connected unit devices at 1 ua
+ibp vbp 0 1u
+xbp vbp vbp vdd vdd sg13_hv_pmos w=4u l=2u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+ibn vdd vbn 1u
+xbn vbn vbn 0 0 sg13_hv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+vcm vcm 0 0.9
+
+* n5 at 0.25 v peak per side
+vn5p n5p 0 dc 0.9 sin(0.9 0.25 100k)
+vn5n n5n 0 dc 0.9 sin(0.9 -0.25 100k)
+
+xbuf n5p n5n vcm sump sumn out vbp vdd 0 out_buf
+xamp sump sumn out vbn pd vdd 0 opamp2
+cadc out 0 2p
+
+.control
+set num_threads=1
+save v(out)
+tran 5n 50u 30u 5n
+
+* two whole periods on a uniform grid
+linearize v(out)
+let samples = length(time) - 1
+let t = time[0,samples-1]
+let y = v(out)[0,samples-1]
+let w = 2*pi*100e3
+
+let offset_mv = 1000*(mean(y) - 0.9)
+let y = y - mean(y)
+let h1 = 2*sqrt(mean(y*sin(w*t))^2 + mean(y*cos(w*t))^2)
+let distortion = 0
+let k = 2
+repeat 8
+  let hk = 2*sqrt(mean(y*sin(k*w*t))^2 + mean(y*cos(k*w*t))^2)
+  let distortion = distortion + hk^2
+  let k = k + 1
+end
+let thd_pct = 100*sqrt(distortion)/h1
+let gain = h1/0.5
+
+echo "thd_pct = $&thd_pct"
+echo "gain = $&gain"
+echo "offset_mv = $&offset_mv"
+.endc
+
+.end

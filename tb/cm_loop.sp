@@ -1,0 +1,135 @@
+Touvra common-mode loops of the five integrator node pairs, broken at each cm_reg's ports
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include netlist/gm_in.spice
+.include netlist/gm_out.spice
+.include netlist/cm_reg.spice
+.include netlist/bias.spice
+.include netlist/tune_dac.spice
+.include netlist/opamp2.spice
+.include netlist/out_buf.spice
+.option method=gear reltol=1e-4
+.param inj=1
+
+* supply, references and tune lines at code 16
+vdda vdd 0 {vdd}
+vpd pd 0 0
+vpdb pdb 0 {vdd}
+vhi hi 0 {vdd}
+xbias pd pdb vbp vbpc vbn vbnc vcm vbase vspan vdd 0 bias
+xdac 0 hi 0 hi 0 hi 0 hi hi 0 pd pdb vbase vspan vtune vtune2 vdd 0 tune_dac
+cvcm vcm 0 10p
+
+* load drivers for the output pairs, inputs quiet at 0.9 V
+vq q 0 0.9
+xdrv q q dp dn vtune vtune2 vbp vbpc vdd 0 gm_in
+
+* every node pair carries its capacitors, writers and readers as in the sections. Its cm_reg holds
+* the dc level through a large inductor, which opens the loop at ac. The loop gain is the impedance
+* of the rest of the node pair over the cm_reg's own port impedance, both found by common-mode
+* current injection. This is exact for stability because the node pair alone has no right-half-plane zero.
+.subckt env_caps p n vss
+xca p n cap_cmim w=57.7u l=57.7u
+xcb n p cap_cmim w=57.7u l=57.7u
+xgp p vss cap_cmim w=18.3u l=18.3u
+xgn n vss cap_cmim w=18.3u l=18.3u
+.ends env_caps
+
+* n1: t0 and t1 damping write, t1 reads
+xk1 n1p n1n 0 env_caps
+xw10 dp dn n1p n1n vbpc vbnc vdd 0 gm_out k=10.83
+xw11 dp dn n1n n1p vbpc vbnc vdd 0 gm_out k=9.71
+xr1 n1p n1n r1p r1n vtune vtune2 vbp vbpc vdd 0 gm_in
+l1p n1p c1p 1e9
+l1n n1n c1n 1e9
+ii1p 0 n1p dc 0 ac {inj}
+ii1n 0 n1n dc 0 ac {inj}
+ir1p 0 c1p dc 0 ac {1-inj}
+ir1n 0 c1n dc 0 ac {1-inj}
+xcm1 c1p c1n vcm vbn vdd 0 cm_reg
+
+* n2: t1, t2 damping and t3 write, t2 reads
+xk2 n2p n2n 0 env_caps
+xw21 dp dn n2p n2n vbpc vbnc vdd 0 gm_out k=20.39
+xw22 dp dn n2n n2p vbpc vbnc vdd 0 gm_out k=17.75
+xw23 dp dn n2n n2p vbpc vbnc vdd 0 gm_out k=20.39
+xr2 n2p n2n r2p r2n vtune vtune2 vbp vbpc vdd 0 gm_in
+l2p n2p c2p 1e9
+l2n n2n c2n 1e9
+ii2p 0 n2p dc 0 ac {inj}
+ii2n 0 n2n dc 0 ac {inj}
+ir2p 0 c2p dc 0 ac {1-inj}
+ir2n 0 c2n dc 0 ac {1-inj}
+xcm2 c2p c2n vcm vbn vdd 0 cm_reg
+
+* n3: t2 writes, t3 reads
+xk3 n3p n3n 0 env_caps
+xw32 dp dn n3p n3n vbpc vbnc vdd 0 gm_out k=5.05
+xr3 n3p n3n r3p r3n vtune vtune2 vbp vbpc vdd 0 gm_in
+l3p n3p c3p 1e9
+l3n n3n c3n 1e9
+ii3p 0 n3p dc 0 ac {inj}
+ii3n 0 n3n dc 0 ac {inj}
+ir3p 0 c3p dc 0 ac {1-inj}
+ir3n 0 c3n dc 0 ac {1-inj}
+xcm3 c3p c3n vcm vbn vdd 0 cm_reg
+
+* n4: t2 and t5 write, t4 reads
+xk4 n4p n4n 0 env_caps
+xw42 dp dn n4p n4n vbpc vbnc vdd 0 gm_out k=12.30
+xw45 dp dn n4n n4p vbpc vbnc vdd 0 gm_out k=7.37
+xr4 n4p n4n r4p r4n vtune vtune2 vbp vbpc vdd 0 gm_in
+l4p n4p c4p 1e9
+l4n n4n c4n 1e9
+ii4p 0 n4p dc 0 ac {inj}
+ii4n 0 n4n dc 0 ac {inj}
+ir4p 0 c4p dc 0 ac {1-inj}
+ir4n 0 c4n dc 0 ac {1-inj}
+xcm4 c4p c4n vcm vbn vdd 0 cm_reg
+
+* n5: t1, t2, t3, t4 and t5 damping write, t5 and the output stage read
+xk5 n5p n5n 0 env_caps
+xw51 dp dn n5p n5n vbpc vbnc vdd 0 gm_out k=21.14
+xw52 dp dn n5n n5p vbpc vbnc vdd 0 gm_out k=23.45
+xw53 dp dn n5n n5p vbpc vbnc vdd 0 gm_out k=21.15
+xw54 dp dn n5p n5n vbpc vbnc vdd 0 gm_out k=19.76
+xw55 dp dn n5n n5p vbpc vbnc vdd 0 gm_out k=12.56
+xr5 n5p n5n r5p r5n vtune vtune2 vbp vbpc vdd 0 gm_in
+xbuf n5p n5n vcm sump sumn out vbp vdd 0 out_buf
+xamp sump sumn out vbn pd vdd 0 opamp2
+cadc out 0 2p
+l5p n5p c5p 1e9
+l5n n5n c5n 1e9
+ii5p 0 n5p dc 0 ac {inj}
+ii5n 0 n5n dc 0 ac {inj}
+ir5p 0 c5p dc 0 ac {1-inj}
+ir5n 0 c5n dc 0 ac {1-inj}
+xcm5 c5p c5n vcm vbn vdd 0 cm_reg
+
+.control
+set num_threads=1
+ac dec 20 1k 1g
+foreach j 1 2 3 4 5
+  let z_$j = v(n{$j}p)
+end
+alterparam inj=0
+reset
+ac dec 20 1k 1g
+let worst = 180
+foreach j 1 2 3 4 5
+  let loop = ac1.z_$j/v(c{$j}p)
+  let loopmag = mag(loop)
+  let loopph = cph(loop)*180/pi
+  meas ac fu_$j when loopmag=1 fall=1
+  meas ac ph_$j find loopph at=fu_$j
+  let pm = 180 + ph_$j
+  let f = fu_$j
+  echo "node pair n$j: unity loop gain at $&f Hz, phase margin $&pm deg"
+  if pm < worst
+    let worst = pm
+  end
+end
+echo "pm_deg = $&worst"
+.endc
+.end

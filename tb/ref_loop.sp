@@ -1,0 +1,101 @@
+bias reference buffers, loop gain of vcm, vbase and vspan
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include netlist/bias.spice
+
+vdd vdd 0 {vdd}
+vpd pd_drive 0 0
+vpdb pdb_drive 0 {vdd}
+rpd pd_drive pd 10k
+rpdb pdb_drive pdb 10k
+xbias pd pdb vbp vbpc vbn vbnc vcm vbase vspan vdd 0 bias
+
+* tune string, 225 kohm, and tune-line gates at its ends
+xstring_top vspan string_mid 0 rhigh w=0.5u l=34.7u b=0
+xstring_bottom string_mid vbase 0 rhigh w=0.5u l=34.7u b=0
+ctune_top vspan 0 3p
+ctune_bottom vbase 0 3p
+
+* vcm pin and the difference amplifier's reference resistor from its 1.9 v node
+vsum sum 0 1.9
+xsum sum vcm 0 rhigh w=0.5u l=61.7u b=0
+cpin vcm 0 10p
+iext vcm 0 dc 0
+
+* each loop is opened across its 2 kohm probe resistor. a floating current across it equals a
+* series voltage in the feedback path, and the gate side is far above the output impedance,
+* so the loop gain is -v(out)/v(sense)
+icm vcm xbias.cm_sense dc 0 ac 0
+ibase vbase xbias.base_sense dc 0 ac 0
+ispan vspan xbias.span_sense dc 0 ac 0
+
+.control
+set num_threads=1
+save vcm vbase vspan xbias.cm_sense xbias.base_sense xbias.span_sense
+let pm_all = vector(9)
+let failed = 0
+let k = 0
+
+* pin current out of vcm, none and 10 ua either way
+foreach load 0 10u -10u
+  alter iext dc = $load
+
+  alter @icm[acmag] = 1
+  alter @ibase[acmag] = 0
+  alter @ispan[acmag] = 0
+  ac dec 40 10 1g
+  let loop_gain = -v(vcm)/v(xbias.cm_sense)
+  let gain_db = db(loop_gain)
+  let phase_deg = 180/pi*cph(loop_gain)
+  let phase_cross = 1000
+  meas ac phase_cross find phase_deg when gain_db=0 fall=1
+  if phase_cross > 360
+    let failed = 1
+  end
+  let margin = 180 + phase_cross
+  let pm_all[k] = margin
+  echo "vcm loop, pin load $load A: $&margin deg"
+  let k = k + 1
+
+  alter @icm[acmag] = 0
+  alter @ibase[acmag] = 1
+  ac dec 40 10 1g
+  let loop_gain = -v(vbase)/v(xbias.base_sense)
+  let gain_db = db(loop_gain)
+  let phase_deg = 180/pi*cph(loop_gain)
+  let phase_cross = 1000
+  meas ac phase_cross find phase_deg when gain_db=0 fall=1
+  if phase_cross > 360
+    let failed = 1
+  end
+  let margin = 180 + phase_cross
+  let pm_all[k] = margin
+  echo "vbase loop: $&margin deg"
+  let k = k + 1
+
+  alter @ibase[acmag] = 0
+  alter @ispan[acmag] = 1
+  ac dec 40 10 1g
+  let loop_gain = -v(vspan)/v(xbias.span_sense)
+  let gain_db = db(loop_gain)
+  let phase_deg = 180/pi*cph(loop_gain)
+  let phase_cross = 1000
+  meas ac phase_cross find phase_deg when gain_db=0 fall=1
+  if phase_cross > 360
+    let failed = 1
+  end
+  let margin = 180 + phase_cross
+  let pm_all[k] = margin
+  echo "vspan loop: $&margin deg"
+  let k = k + 1
+end
+
+if failed > 0
+  echo "no unity-gain crossing found in one of the loops"
+else
+  let pm = vecmin(pm_all)
+  echo "pm_deg = $&pm"
+end
+.endc
+.end
