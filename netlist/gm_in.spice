@@ -19,5 +19,5 @@ xrb dn vcom vss rppd w=0.5u l=1180u b=0
 
 * triode tuning devices
 xmt dp vtune dn vss sg13_hv_nmos w=1u l=1.5u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u ; r_eff a quarter of r_d' at the lowest tap
-xmt2 dp vtune2 dn vss sg13_hv_nmos w=2.2u l=1.5u ng=1 ad=0.64p as=0.64p pd=5u ps=5u ; upper span, 2.2 times m_t
+xmt2 dp vtune2 dn vss sg13_hv_nmos w=2.5u l=1.5u ng=1 ad=0.73p as=0.73p pd=5.6u ps=5.6u ; upper span, 2.5 times m_t so the two spans meet
 .ends gm_in

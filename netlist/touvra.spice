@@ -1,7 +1,7 @@
 .subckt touvra VDDA VDDD VSS INP INN OUT VCM PD TUNE0 TUNE1 TUNE2 TUNE3 TUNE4
 
-* core-domain pins
-xlpd PD pd pdb VDDD VDDA VSS level_shift
+* core-domain pins, shifted to vdda (pdh is pd at vdda level; spice names ignore case)
+xlpd PD pdh pdhb VDDD VDDA VSS level_shift
 xlt0 TUNE0 t0 t0b VDDD VDDA VSS level_shift
 xlt1 TUNE1 t1 t1b VDDD VDDA VSS level_shift
 xlt2 TUNE2 t2 t2b VDDD VDDA VSS level_shift
@@ -9,13 +9,13 @@ xlt3 TUNE3 t3 t3b VDDD VDDA VSS level_shift
 xlt4 TUNE4 t4 t4b VDDD VDDA VSS level_shift
 
 * references and tuning
-xbias pd pdb vbp vbpc vbn vbnc VCM vbase vspan VDDA VSS bias
-xdac t0 t0b t1 t1b t2 t2b t3 t3b t4 t4b pd pdb vbase vspan vtune vtune2 VDDA VSS tune_dac
+xbias pdh pdhb vbp vbpc vbn vbnc VCM vbase vspan VDDA VSS bias
+xdac t0 t0b t1 t1b t2 t2b t3 t3b t4 t4b pdh pdhb vbase vspan vtune vtune2 VDDA VSS tune_dac
 
 * filter
 xfilter INP INN n5p n5n vtune vtune2 vbp vbpc vbn vbnc VCM VDDA VSS filter
 
 * output stage
 xbuf n5p n5n VCM sump sumn OUT vbp VDDA VSS out_buf
-xamp sump sumn OUT vbn pd VDDA VSS opamp2
+xamp sump sumn OUT vbn pdh VDDA VSS opamp2
 .ends touvra

@@ -1,27 +1,29 @@
 .subckt tune_dac t0 t0b t1 t1b t2 t2b t3 t3b t4 t4b pd pdb vbase vspan vtune vtune2 vdd vss
 
-* string with tap i at 0.15 v * 3^(i/15) above vbase, 225 kohm in all
+* string, taps placed from the simulated tune curve so the peak time steps by about 7 % a code,
+* then lowered 3.5 % so that code 0 stays under 4 us at slow_cold
 * a segment of r ohm is (r - 322)/3238 um long, 322 ohm being its two heads
-xrs0 vbase tap0 vss rhigh w=0.5u l=23.06u b=0 ; tap 0, a third of the span
-xrs1 tap0 tap1 vss rhigh w=0.5u l=1.66u b=0 ; tap 1
-xrs2 tap1 tap2 vss rhigh w=0.5u l=1.79u b=0 ; tap 2
-xrs3 tap2 tap3 vss rhigh w=0.5u l=1.94u b=0 ; tap 3
-xrs4 tap3 tap4 vss rhigh w=0.5u l=2.09u b=0 ; tap 4
-xrs5 tap4 tap5 vss rhigh w=0.5u l=2.26u b=0 ; tap 5
-xrs6 tap5 tap6 vss rhigh w=0.5u l=2.44u b=0 ; tap 6
-xrs7 tap6 tap7 vss rhigh w=0.5u l=2.63u b=0 ; tap 7
-xrs8 tap7 tap8 vss rhigh w=0.5u l=2.84u b=0 ; tap 8
-xrs9 tap8 tap9 vss rhigh w=0.5u l=3.06u b=0 ; tap 9
-xrs10 tap9 tap10 vss rhigh w=0.5u l=3.3u b=0 ; tap 10
-xrs11 tap10 tap11 vss rhigh w=0.5u l=3.56u b=0 ; tap 11
-xrs12 tap11 tap12 vss rhigh w=0.5u l=3.84u b=0 ; tap 12
-xrs13 tap12 tap13 vss rhigh w=0.5u l=4.14u b=0 ; tap 13
-xrs14 tap13 tap14 vss rhigh w=0.5u l=4.46u b=0 ; tap 14
-xrs15 tap14 tap15 vss rhigh w=0.5u l=4.81u b=0 ; tap 15
+xrs0 vbase tap0 vss rhigh w=0.5u l=19.23u b=0 ; tap 0, 125.1 mv above vbase
+xrs1 tap0 tap1 vss rhigh w=0.5u l=1.80u b=0 ; tap 1, 137.3 mv
+xrs2 tap1 tap2 vss rhigh w=0.5u l=1.88u b=0 ; tap 2, 150.2 mv
+xrs3 tap2 tap3 vss rhigh w=0.5u l=2.02u b=0 ; tap 3, 163.9 mv
+xrs4 tap3 tap4 vss rhigh w=0.5u l=2.12u b=0 ; tap 4, 178.2 mv
+xrs5 tap4 tap5 vss rhigh w=0.5u l=2.26u b=0 ; tap 5, 193.5 mv
+xrs6 tap5 tap6 vss rhigh w=0.5u l=2.41u b=0 ; tap 6, 209.7 mv
+xrs7 tap6 tap7 vss rhigh w=0.5u l=2.54u b=0 ; tap 7, 226.8 mv
+xrs8 tap7 tap8 vss rhigh w=0.5u l=2.71u b=0 ; tap 8, 244.9 mv
+xrs9 tap8 tap9 vss rhigh w=0.5u l=2.87u b=0 ; tap 9, 264.1 mv
+xrs10 tap9 tap10 vss rhigh w=0.5u l=3.08u b=0 ; tap 10, 284.7 mv
+xrs11 tap10 tap11 vss rhigh w=0.5u l=3.26u b=0 ; tap 11, 306.4 mv
+xrs12 tap11 tap12 vss rhigh w=0.5u l=3.48u b=0 ; tap 12, 329.5 mv
+xrs13 tap12 tap13 vss rhigh w=0.5u l=3.72u b=0 ; tap 13, 354.3 mv
+xrs14 tap13 tap14 vss rhigh w=0.5u l=3.99u b=0 ; tap 14, 380.7 mv
+xrs15 tap14 tap15 vss rhigh w=0.5u l=4.26u b=0 ; tap 15, 408.9 mv
+xrs16 tap15 top vss rhigh w=0.5u l=6.18u b=0 ; top segment
 
 * string switch
-xnstring vspan pdb tap15 vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u ; helps the pmos at a low vspan
-xpstring vspan pd tap15 vdd sg13_hv_pmos w=8u l=0.4u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u ; about 2 mv drop at 2 ua
+xnstring vspan pdb top vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u ; helps the pmos at a low vspan
+xpstring vspan pd top vdd sg13_hv_pmos w=8u l=0.4u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u ; about 2 mv drop at 2 ua
 
 * tree, t0 level first
 * each gate pair is below 4 kohm from 1.1 to 2.5 v at the three corners, the pmos

@@ -5,20 +5,29 @@ buffer_loop: phase margin of the opamp2 loop in the output difference amplifier
 .lib cornerCAP.lib cap_typ
 .include netlist/opamp2.spice
 .include netlist/out_buf.spice
+.include netlist/bias.spice
 
 vdd vdd 0 {vdd}
-vpd pd 0 0
 
-* stand-in bias until the bias block is in: diode-connected unit devices at 1 ua
-ibp vbp 0 1u
-xbp vbp vbp vdd vdd sg13_hv_pmos w=4u l=2u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-ibn vdd vbn 1u
-xbn vbn vbn 0 0 sg13_hv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-vcm vcm 0 0.9
+* bias block, driven as the level shifter would drive it
+vpd pd_drive 0 0
+vpdb pdb_drive 0 {vdd}
+rpd pd_drive pd 10k
+rpdb pdb_drive pdb 10k
+xbias pd pdb vbp vbpc vbn vbnc vcm vbase vspan vdd 0 bias
 
-* node pair n5 at its common mode, moved to both output extremes below
-vn5p n5p 0 0.9
-vn5n n5n 0 0.9
+* tune string and tune-line gates
+xstring_top vspan string_mid 0 rhigh w=0.5u l=34.7u b=0
+xstring_bottom string_mid vbase 0 rhigh w=0.5u l=34.7u b=0
+ctune_top vspan 0 3p
+ctune_bottom vbase 0 3p
+
+* vcm pin
+cpin vcm 0 10p
+
+* node pair n5 at vcm, moved to both output extremes below
+vn5p n5p vcm 0
+vn5n n5n vcm 0
 
 xbuf n5p n5n vcm sump sumn out vbp vdd 0 out_buf
 xamp sump inx out vbn pd vdd 0 opamp2
@@ -32,15 +41,15 @@ cadc out 0 2p
 
 .control
 set num_threads=1
-save v(inx) i(vprobe) v(out)
+save v(inx) i(vprobe)
 let worst = 1000
 let failed = 0
 
 foreach swing -0.5 0 0.5
-  let vp = 0.9 + $swing/2
-  let vn = 0.9 - $swing/2
-  alter vn5p dc = $&vp
-  alter vn5n dc = $&vn
+  let half = $swing/2
+  alter vn5p dc = $&half
+  let half = -$swing/2
+  alter vn5n dc = $&half
 
   alter @vprobe[acmag] = 1
   alter @iprobe[acmag] = 0

@@ -8,23 +8,26 @@ out_stage_thd: distortion of the followers and the difference amplifier at 1 Vpp
 .lib cornerCAP.lib cap_typ
 .include netlist/opamp2.spice
 .include netlist/out_buf.spice
+.include netlist/bias.spice
 .temp 27
 .param vdd=3.3 vdd_core=1.2
 .option method=gear reltol=1e-5 abstol=1e-13 vntol=1e-8
 
 vdd vdd 0 {vdd}
-vpd pd 0 0
 
-* stand-in bias: diode-connected unit devices at 1 ua
-ibp vbp 0 1u
-xbp vbp vbp vdd vdd sg13_hv_pmos w=4u l=2u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-ibn vdd vbn 1u
-xbn vbn vbn 0 0 sg13_hv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-vcm vcm 0 0.9
+* bias block, driven as the level shifter would drive it
+vpd pd_drive 0 0
+vpdb pdb_drive 0 {vdd}
+rpd pd_drive pd 10k
+rpdb pdb_drive pdb 10k
+xbias pd pdb vbp vbpc vbn vbnc vcm vbase vspan vdd 0 bias
+xstring_top vspan string_mid 0 rhigh w=0.5u l=34.7u b=0
+xstring_bottom string_mid vbase 0 rhigh w=0.5u l=34.7u b=0
+cpin vcm 0 10p
 
 * n5 at 0.25 v peak per side
-vn5p n5p 0 dc 0.9 sin(0.9 0.25 100k)
-vn5n n5n 0 dc 0.9 sin(0.9 -0.25 100k)
+vn5p n5p vcm dc 0 sin(0 0.25 100k)
+vn5n n5n vcm dc 0 sin(0 -0.25 100k)
 
 xbuf n5p n5n vcm sump sumn out vbp vdd 0 out_buf
 xamp sump sumn out vbn pd vdd 0 opamp2
@@ -32,17 +35,18 @@ cadc out 0 2p
 
 .control
 set num_threads=1
-save v(out)
+save v(out) v(vcm)
 tran 5n 50u 30u 5n
 
 * two whole periods on a uniform grid
-linearize v(out)
+linearize v(out) v(vcm)
 let samples = length(time) - 1
 let t = time[0,samples-1]
 let y = v(out)[0,samples-1]
 let w = 2*pi*100e3
 
-let offset_mv = 1000*(mean(y) - 0.9)
+let reference = v(vcm)[0,samples-1]
+let offset_mv = 1000*(mean(y) - mean(reference))
 let y = y - mean(y)
 let h1 = 2*sqrt(mean(y*sin(w*t))^2 + mean(y*cos(w*t))^2)
 let distortion = 0

@@ -3,10 +3,32 @@
 import os
 import sys
 
+import numpy as np
+
 from touvra.measure import shape_error, step_peak
 from touvra.waveform import MeasurementError, read_wrdata
 
-STEP_TIME = 5.05e-6
+DRIFT_LIMIT = 1e-3
+
+
+def step_start(record):
+    """Time at which the recorded input step crosses half of its height."""
+    time, step = record.time, record.signal(1)
+    height = step[-1] - step[0]
+    if abs(height) < 1e-3:
+        raise MeasurementError(f"{record.path}: the input holds no step")
+    crossing = np.flatnonzero((step - step[0]) / height >= 0.5)
+    return time[crossing[0]]
+
+
+def settled_output(record):
+    """OUT before the step, checked for drift over the half period before it."""
+    start = step_start(record)
+    quiet = np.interp([start / 2, start * 0.99], record.time, record.signal(0))
+    if abs(quiet[1] - quiet[0]) > DRIFT_LIMIT:
+        raise MeasurementError(
+            f"{record.path}: OUT moves by {abs(quiet[1] - quiet[0]) * 1e3:.2f} mV before the step")
+    return record.time, record.signal(0), start
 
 
 def main():
@@ -14,9 +36,9 @@ def main():
     try:
         records = {code: read_wrdata(os.path.join(folder, f"step_code{code}.txt"))
                    for code in (0, 16, 31)}
-        fastest = step_peak(records[0].time, records[0].signal(), STEP_TIME)
-        slowest = step_peak(records[31].time, records[31].signal(), STEP_TIME)
-        middle = shape_error(records[16].time, records[16].signal(), STEP_TIME)
+        fastest = step_peak(*settled_output(records[0]))
+        slowest = step_peak(*settled_output(records[31]))
+        middle = shape_error(*settled_output(records[16]))
     except MeasurementError as error:
         print(f"step: {error}", file=sys.stderr)
         return 1

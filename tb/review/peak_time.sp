@@ -1,0 +1,91 @@
+Touvra peak time at chosen tune codes
+* from the project root, with the kit's .spiceinit there and PDK=ihp-sg13g2: ngspice -b tb/review/peak_time.sp (corner from the .lib, .temp and .param lines, codes from the codes list)
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.temp 27
+.param vdd=3.3 vdd_core=1.2
+.include netlist/gm_in.spice
+.include netlist/gm_out.spice
+.include netlist/cm_reg.spice
+.include netlist/bias.spice
+.include netlist/level_shift.spice
+.include netlist/tune_dac.spice
+.include netlist/opamp2.spice
+.include netlist/out_buf.spice
+.include netlist/section1.spice
+.include netlist/biquad_b.spice
+.include netlist/biquad_a.spice
+.include netlist/filter.spice
+.include netlist/touvra.spice
+.option method=gear reltol=1e-4
+.csparam vcore={vdd_core}
+
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd_core}
+
+* 50 mV differential step at 5 us
+vip inps 0 pwl(0 0.9 5u 0.9 5.1u 0.925)
+vin inns 0 pwl(0 0.9 5u 0.9 5.1u 0.875)
+rip inps inp 1k
+rin inns inn 1k
+
+vpd pd 0 0
+vt0 t0s 0 0
+vt1 t1s 0 0
+vt2 t2s 0 0
+vt3 t3s 0 0
+vt4 t4s 0 0
+rt0 t0s tune0 1k
+rt1 t1s tune1 1k
+rt2 t2s tune2 1k
+rt3 t3s tune3 1k
+rt4 t4s tune4 1k
+
+xdut vdda vddd 0 inp inn out vcm pd tune0 tune1 tune2 tune3 tune4 touvra
+cadc out 0 2p
+cvcm vcm 0 10p
+
+.control
+set num_threads=1
+set codes = ( 3 4 5 25 26 27 )
+set us = "_us"
+set mv = "_mv"
+save out vcm
+
+foreach code $codes
+  let b0 = ($code - 2*floor($code/2))*vcore
+  let b1 = (floor($code/2) - 2*floor($code/4))*vcore
+  let b2 = (floor($code/4) - 2*floor($code/8))*vcore
+  let b3 = (floor($code/8) - 2*floor($code/16))*vcore
+  let b4 = floor($code/16)*vcore
+  alter vt0 dc = $&b0
+  alter vt1 dc = $&b1
+  alter vt2 dc = $&b2
+  alter vt3 dc = $&b3
+  alter vt4 dc = $&b4
+
+  * long enough for the slowest code to peak and fall back
+  let tstop = 12u + 4.2*(2u + $code*1u)
+  let tstep = tstop/2000
+  tran $&tstep $&tstop
+  let tpk = -1
+  meas tran tpk max_at v(out) from=5.05u to=$&tstop
+  meas tran vbase find v(out) at=5u
+  meas tran vpk max v(out) from=5.05u to=$&tstop
+  let tend = tstop - 2*tstep
+  meas tran vend find v(out) at=$&tend
+  if tpk gt 0
+    let tpkus = (tpk - 5.05u)*1e6
+    let rise = (vpk - vbase)*1e3
+    let fall = (vpk - vend)*1e3
+    echo "tpk_code$code$us = $&tpkus"
+    echo "peak_code$code$mv = $&rise"
+    echo "drop_code$code$mv = $&fall"
+  else
+    echo "code $code: no peak found"
+  end
+  destroy all
+end
+.endc
+.end

@@ -1,0 +1,53 @@
+Touvra supply current, running at tune code 16
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include netlist/gm_in.spice
+.include netlist/gm_out.spice
+.include netlist/cm_reg.spice
+.include netlist/bias.spice
+.include netlist/level_shift.spice
+.include netlist/tune_dac.spice
+.include netlist/opamp2.spice
+.include netlist/out_buf.spice
+.include netlist/section1.spice
+.include netlist/biquad_b.spice
+.include netlist/biquad_a.spice
+.include netlist/filter.spice
+.include netlist/touvra.spice
+.option method=gear reltol=1e-4
+
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd_core}
+
+* quiet inputs at 0.9 V through 1 kohm
+vip inps 0 0.9
+vin inns 0 0.9
+rip inps inp 1k
+rin inns inn 1k
+
+* pd low, code 16
+vpd pds 0 0
+vt4 t4s 0 {vdd_core}
+rpd pds pd 1k
+rt0 0 tune0 1k
+rt1 0 tune1 1k
+rt2 0 tune2 1k
+rt3 0 tune3 1k
+rt4 t4s tune4 1k
+
+xdut vdda vddd 0 inp inn out vcm pd tune0 tune1 tune2 tune3 tune4 touvra
+cadc out 0 2p
+cvcm vcm 0 10p
+
+.control
+set num_threads=1
+save vdda#branch vddd#branch
+tran 100n 40u
+meas tran ia avg i(vdda) from=30u to=40u
+meas tran id avg i(vddd) from=30u to=40u
+let idd = -(ia + id)*1e6
+echo "supply current, VDDA $&ia A, VDDD $&id A"
+echo "idd_ua = $&idd"
+.endc
+.end

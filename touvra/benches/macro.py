@@ -1,0 +1,195 @@
+"""Whole-macro transient runs for the command benches (code search, THD, wake-up)."""
+
+import os
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from ..measure import step_peak
+from ..waveform import MeasurementError, read_wrdata
+
+PARENTS = ["section1", "biquad_b", "biquad_a", "filter", "touvra"]
+STEP_SIZE = 0.05  # differential, as in tb/step.sp
+DRIFT_LIMIT = 1e-3
+EDGE = 100e-9
+NGSPICE_LIMIT_S = 1800
+
+
+SUPPLIES = "vdda vdda 0 {vdd}\nvddd vddd 0 {vdd_core}"
+RAMP = 2e-6
+
+
+class SimulationError(RuntimeError):
+    """An ngspice run that did not finish cleanly."""
+
+
+def _spiceinit():
+    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc"):
+        library = osdi / f"{name}.osdi"
+        if not library.is_file():
+            raise SimulationError(f"missing device library {library}")
+        lines.append(f"osdi {library}")
+    return "\n".join(lines) + "\n"
+
+
+class Macro:
+    """One corner (or mismatch sample) of the whole macro, as signoff hands it to a command bench."""
+
+    def __init__(self, root=None, folder=None):
+        self.root = Path(root or os.getcwd())
+        self.folder = Path(folder or os.environ["SIGNOFF_DIR"])
+        self.header = Path(os.environ["SIGNOFF_HEADER"])
+        self.cells = Path(os.environ["SIGNOFF_NETLIST"])
+        self.vdd_core = float(os.environ["SIGNOFF_VDD_CORE"])
+        for path in (self.header, self.cells):
+            if not path.is_file():
+                raise SimulationError(f"missing {path}")
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / ".spiceinit").write_text(_spiceinit())
+        self.runs = 0
+        self.peaks = {}
+
+    def _pins(self, code, pd_wave="0"):
+        bits = [(code >> bit) & 1 for bit in range(5)]
+        lines = [f"vpd pds 0 {pd_wave}", "rpd pds pd 1k"]
+        for bit, value in enumerate(bits):
+            lines.append(f"vt{bit} t{bit}s 0 {value * self.vdd_core:g}")
+            lines.append(f"rt{bit} t{bit}s tune{bit} 1k")
+        return "\n".join(lines)
+
+    def _deck(self, title, stimulus, code, control, pd_wave="0", supplies=None):
+        parents = "\n".join(f".include {self.root / 'netlist' / name}.spice" for name in PARENTS)
+        return f"""{title}
+.include {self.header}
+.include {self.cells}
+{parents}
+.option method=gear reltol=1e-4
+{supplies or SUPPLIES}
+{stimulus}
+rip inps inp 1k
+rin inns inn 1k
+{self._pins(code, pd_wave)}
+xdut vdda vddd 0 inp inn out vcm pd tune0 tune1 tune2 tune3 tune4 touvra
+cadc out 0 2p
+cvcm vcm 0 10p
+.control
+set num_threads=1
+save out
+{control}
+.endc
+.end
+"""
+
+    def run(self, name, deck, outputs):
+        self.runs += 1
+        path = self.folder / f"{name}.sp"
+        log = self.folder / f"{name}.log"
+        path.write_text(deck)
+        for output in outputs:
+            (self.folder / output).unlink(missing_ok=True)
+        with open(log, "w") as stream:
+            try:
+                result = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, stdout=stream,
+                                        stderr=subprocess.STDOUT, timeout=NGSPICE_LIMIT_S)
+            except subprocess.TimeoutExpired as error:
+                raise SimulationError(f"{name}: ngspice ran past {NGSPICE_LIMIT_S} s") from error
+        text = log.read_text(errors="replace")
+        if result.returncode != 0 or "Error" in text or "error:" in text.lower():
+            raise SimulationError(f"{name}: ngspice failed, see {log}")
+        for output in outputs:
+            if not (self.folder / output).is_file():
+                raise SimulationError(f"{name}: no {output} written, see {log}")
+        return [read_wrdata(self.folder / output) for output in outputs]
+
+    def step(self, code, start, stop):
+        """Step response at OUT for one tune code, the step at start; returns the StepPeak.
+
+        ngspice often finds the macro's operating point only by its transient fallback, which
+        leaves slow modes unsettled, so the step waits and the output must be still before it.
+        """
+        high = 0.9 + STEP_SIZE / 2
+        low = 0.9 - STEP_SIZE / 2
+        stimulus = (f"vip inps 0 pwl(0 0.9 {start:g} 0.9 {start + EDGE:g} {high:g})\n"
+                    f"vin inns 0 pwl(0 0.9 {start:g} 0.9 {start + EDGE:g} {low:g})")
+        output = f"step_code{code}.txt"
+        control = f"tran {stop / 4000:g} {stop:g} 0 {(stop - start) / 500:g}\nwrdata {output} v(out)"
+        deck = self._deck(f"Touvra step at tune code {code}", stimulus, code, control)
+        record, = self.run(f"step_code{code}", deck, [output])
+        time, value = record.time, record.signal()
+        quiet = np.interp([start / 2, start], time, value)
+        if abs(quiet[1] - quiet[0]) > DRIFT_LIMIT:
+            raise SimulationError(f"code {code}: OUT still moves by {abs(quiet[1] - quiet[0]) * 1e3:.2f} mV "
+                                  f"before the step at {start * 1e6:.0f} us")
+        return step_peak(time, value, start + EDGE / 2)
+
+    def peak_time(self, code):
+        if code not in self.peaks:
+            estimate = 3.2e-6 * 1.075 ** code
+            start = max(20e-6, 4 * estimate)
+            stop = start + 4 * estimate
+            for _ in range(3):
+                try:
+                    self.peaks[code] = self.step(code, start, stop)
+                    break
+                except MeasurementError as error:
+                    if "unfinished" not in str(error) and "end of the record" not in str(error):
+                        raise
+                    stop = start + 2 * (stop - start)
+            else:
+                raise SimulationError(f"code {code}: step did not finish within {stop:g} s")
+        return self.peaks[code]
+
+    def nearest_code(self, target):
+        """Bisection on step runs for the code whose peak time is nearest the target."""
+        low, high = 0, 31
+        if self.peak_time(low).time >= target:
+            return low
+        if self.peak_time(high).time <= target:
+            return high
+        while high - low > 1:
+            middle = (low + high) // 2
+            if self.peak_time(middle).time < target:
+                low = middle
+            else:
+                high = middle
+        below = target / self.peak_time(low).time
+        above = self.peak_time(high).time / target
+        return low if below <= above else high
+
+    def gain(self, code):
+        """Differential gain scale of the filter at a code, from its step peak."""
+        from ..ideal import peak_value
+        return self.peak_time(code).height / (peak_value() * STEP_SIZE)
+
+    def tone(self, code, frequency, amplitude, settle, periods, max_step):
+        """Sine at the input, differential peak amplitude, and OUT over settle plus periods."""
+        half = amplitude / 2
+        stimulus = (f"vip inps 0 sin(0.9 {half:g} {frequency:.9g})\n"
+                    f"vin inns 0 sin(0.9 {-half:g} {frequency:.9g})")
+        stop = settle + periods / frequency
+        output = f"tone_code{code}.txt"
+        control = f"tran {max_step / 4:g} {stop:g} 0 {max_step:g}\nwrdata {output} v(out)"
+        deck = self._deck(f"Touvra tone at tune code {code}", stimulus, code, control)
+        record, = self.run(f"tone_code{code}", deck, [output])
+        return record
+
+    def wake(self, code, release, stop):
+        """OUT after power-down is released at the given time.
+
+        The supplies ramp up with pd high and the run starts from all nodes at 0 V, because with
+        pd high many nodes float and ngspice finds no operating point.
+        """
+        core = self.vdd_core
+        pd_wave = f"pwl(0 0 {RAMP:g} {core:g} {release:g} {core:g} {release + EDGE:g} 0)"
+        supplies = (f"vdda vdda 0 pwl(0 0 {RAMP:g} {{vdd}})\n"
+                    f"vddd vddd 0 pwl(0 0 {RAMP:g} {{vdd_core}})")
+        stimulus = "vip inps 0 0.9\nvin inns 0 0.9"
+        output = f"wake_code{code}.txt"
+        control = f"tran {stop / 4000:g} {stop:g} 0 {stop / 1000:g} uic\nwrdata {output} v(out)"
+        deck = self._deck(f"Touvra wake-up at tune code {code}", stimulus, code, control, pd_wave,
+                          supplies)
+        record, = self.run(f"wake_code{code}", deck, [output])
+        return record

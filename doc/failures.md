@@ -1,0 +1,95 @@
+# Design failures
+
+Each entry gives what failed, its cause and the fix. Figures are from `signoff sim` runs or plain
+ngspice runs at the typical corner unless a corner is named.
+
+## Filter core
+
+**Integrator nodes railed at power-up.** The first filter run settled with N2 and N5 at about 3.1 V
+and the step response was a ramp. Each gm_out output is the difference of an NMOS sink and a mirrored
+PMOS source, and the 1:2 mirror was made from one narrow and one wide device with a short rppd of its
+own on each side. Narrow-width effects and the resistors' fixed head resistance left 58 nA of
+systematic current per unit of weight, several microamps on N5, far beyond the 0.25 uA that cm_reg
+can correct. The mirror is now ratioed by fingers of one device width and by parallel copies of one
+resistor, which brought the error to about 0.5 nA per unit of weight.
+
+**Tuning range short of the two-span target.** With M_t2 at 2.2 times M_t the conductance ratio
+between the spans at one tap was 2.86, so the two spans could give at most about 8.2:1 of monotonic
+peak time (code 0 at 3.16 us meant code 31 at 24.3 us, below the 26 us target). M_t2 is now 2.5
+times M_t, which gives a ratio near 3.1 and lets code 31 reach 27.9 us with code 0 at 3.17 us.
+
+**Power-down pin shorted to its level-shifted copy.** In the top level the level shifter's output
+was named `pd`, the same node as the `PD` port because SPICE ignores case. The power-down bench read
+57 uA. The internal lines are now `pdh` and `pdhb`, and the bench reads 2.2 nA.
+
+**No operating point in power-down.** With PD high the integrator nodes, the load nodes and the
+tune lines float, and ngspice's gmin and source stepping both fail. The power-down and wake-up
+benches now ramp the supplies from zero with PD already high and start the transient from all nodes
+at 0 V (`uic`), which is also the state after a long power-down.
+
+**Common-mode loop could not be measured by a single break.** cm_reg senses and corrects on the same
+port, so a Tian break in the wire between cm_reg and its node passes the loop twice and read a loop
+gain of 1e-7. The cm_loop bench now holds each cm_reg's DC level through a large inductor and takes
+the loop gain as the impedance of the rest of the node pair over the cm_reg's own port impedance,
+both by common-mode current injection.
+
+## Bias
+
+**vbase and vspan buffers unstable at first.** The first cut had 11 and 17 degrees of phase margin.
+The input pair's gm with 1 pF of compensation put the crossover above the output pole of the 3 pF
+load. A 1u/4u pair, 3 pF and a 30 kohm zero resistor gave 64 to 81 degrees.
+
+**V_CM buffer weak when sourcing.** With 10 uA drawn from the pin the margin was 39 degrees because
+the output sink had fallen to 3 uA, and at slow_cold eight source units could give only 5.7 uA. Sixteen
+units, 4 pF and a 4u/2u pair gave at least 76 degrees.
+
+**Slow restart after power-down.** With the generator's own nodes carrying the macro's gate load, the
+current overshot to 4 uA and took 14.5 us to settle after release. A separate cascoded distribution
+with a four-unit PMOS branch brought the restart to 0.9 to 2.3 us.
+
+**Unit current 35 % high.** The square-law value of R_B (80 kohm) gave 1.35 uA because the devices
+sit in moderate inversion. R_B is now about 97 kohm.
+
+**vbase replica error at the corners.** The replica current follows the unit current (0.71 to 1.54
+times typical), so vbase misses the load's own V_com + V_t by -1, -13 and +25 mV at typical,
+slow_cold and fast_hot. At fast_hot that is about a sixth of the lowest tap overdrive. Not fixed yet.
+
+**VCM noise at the output.** V_CM was the generator current through an rppd into a diode, so the
+generator's current noise reached OUT one to one: about 450 uV rms over 1 kHz to 1 MHz at typical.
+
+## Output stage
+
+**Followers at 30 uA each limited THD.** The inverting side of the difference amplifier carries three
+times the signal current, so at fast_hot the followers alone gave 0.127 % THD. The 60 units are now
+split 17 to 43 with follower widths 1 to 3, so both followers see the same relative swing and their
+second harmonics cancel (0.008 %).
+
+**Follower gain 0.93 at fast_hot.** 40 um followers were too narrow; widening them into weak
+inversion gave 0.978 (typical) and 0.969 (fast_hot).
+
+**Op-amp second harmonic.** A 24u/1u output device left 2.3 mV of second harmonic at its gate through
+the Miller capacitor. A 96u device and 1.95 pF instead of 3 pF brought the output stage to 0.012 %
+at fast_hot.
+
+**Load in triode at fast_hot.** A 2u/8u mirror load went into triode because the output device's V_SG
+is only about 0.6 V there (THD 0.136 %). An 8u/2u load fixed it and cut the systematic offset at OUT
+from 7 mV to 3 mV.
+
+**Length parameter read in metres.** `l={lf}u` in a netlist was read as a bare number, which gave
+nonsense operating points. Plain numbers are written now.
+
+## Tune DAC and level shifter
+
+**Keeper too strong.** A 0.3u/1u keeper carries 39 uA at 3.6 V, ss, -40 C, while a 1u pull-down at
+1.08 V sinks 33 uA, so the latch would not flip at that crossing. Keepers are now 0.3u/5u and the
+pull-downs 2u.
+
+## Benches
+
+**Vectors lost between analyses.** `let` vectors made in one plot are not visible after `op`, `ac`
+or `noise` opens a new plot, so loops printed nothing. Loops now use `foreach` with shell variables,
+or address the constant plot (`const.worst`).
+
+**Stale settling figure.** A settling measure compared against the value at the end of the window
+and called a line settled while it still moved. It now compares against the static value and requires
+the error to be below the band at the window's end.
