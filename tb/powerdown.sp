@@ -16,17 +16,21 @@ Touvra power-down current of both supplies
 .include netlist/filter.spice
 .include netlist/touvra.spice
 .option method=gear reltol=1e-4
+* no operating point is needed here, so the shunts that help it elsewhere are made negligible
+.option rshunt=1e15
 
 * supplies ramp up with pd already high; the run starts from all nodes at 0 V, because with pd
 * high many nodes float and ngspice finds no operating point
 vdda vdda 0 pwl(0 0 2u {vdd})
 vddd vddd 0 pwl(0 0 2u {vdd_core})
 
-* quiet inputs at 0.9 V through 1 kohm
-vip inps 0 0.9
-vin inns 0 0.9
+* quiet inputs at 0.9 V through 1 kohm and 2 pF of pin capacitance, ramped with the supplies
+vip inps 0 pwl(0 0 2u 0.9)
+vin inns 0 pwl(0 0 2u 0.9)
 rip inps inp 1k
 rin inns inn 1k
+cip inp 0 2p
+cin inn 0 2p
 
 * pd high, code 16
 vpd pds 0 pwl(0 0 2u {vdd_core})

@@ -21,13 +21,15 @@ Touvra step response at tune codes 0, 16 and 31
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd_core}
 
-* 50 mV differential step through 1 kohm, 100 ns edges, late enough for slow modes to settle
-* when ngspice falls back to a transient operating point
+* 50 mV differential step through 1 kohm and 2 pF of pin capacitance, 100 ns edges, late enough
+* for slow modes to settle when ngspice falls back to a transient operating point
 .param tstep=20u c0=0 c1=0 c2=0 c3=0 c4=0
 vip inps 0 pwl(0 0.9 {tstep} 0.9 {tstep+0.1u} 0.925)
 vin inns 0 pwl(0 0.9 {tstep} 0.9 {tstep+0.1u} 0.875)
 rip inps inp 1k
 rin inns inn 1k
+cip inp 0 2p
+cin inn 0 2p
 
 * core-domain pins through 1 kohm
 vpd pds 0 0

@@ -20,11 +20,13 @@ Touvra supply current, running at tune code 16
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd_core}
 
-* quiet inputs at 0.9 V through 1 kohm
+* quiet inputs at 0.9 V through 1 kohm and 2 pF of pin capacitance
 vip inps 0 0.9
 vin inns 0 0.9
 rip inps inp 1k
 rin inns inn 1k
+cip inp 0 2p
+cin inn 0 2p
 
 * pd low, code 16
 vpd pds 0 0

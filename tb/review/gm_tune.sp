@@ -49,7 +49,6 @@ xrdeg r2 0 0 rppd w=0.5u l=520u b=0
 
 .control
 set num_threads=1
-set sep = "_"
 
 * resistors at their own bias
 op
@@ -62,7 +61,8 @@ echo "r_deg_kohm = $&rdk"
 set rl = "$&rload"
 set rd = "$&rdeg"
 
-* gm = g_m2 r_eff / r_d', r_eff = 1/(1/r + g_t), g_t = 2 gds of the triode devices, r_d' = r_d/2 + 1/g_m3
+* gm = g_m2 r_eff / r_d', r_eff = 1/(1/r + g_t), r_d' = r_d/2 + 1/g_m3
+* g_t is twice the gds of the triode devices, because they sit across both drains
 echo "code vtune_v vtune2_v gt_us reff_kohm gm2_us gm3_us rdp_kohm gm_formula_us gm_sim_us sim_over_formula"
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   let b0 = ($code - 2*floor($code/2))*vsup

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ..measure import step_peak
+from ..measure import shape_error, step_peak
 from ..waveform import MeasurementError, read_wrdata
 
 PARENTS = ["section1", "biquad_b", "biquad_a", "filter", "touvra"]
@@ -51,6 +51,7 @@ class Macro:
         (self.folder / ".spiceinit").write_text(_spiceinit())
         self.runs = 0
         self.peaks = {}
+        self.records = {}
 
     def _pins(self, code, pd_wave="0"):
         bits = [(code >> bit) & 1 for bit in range(5)]
@@ -71,6 +72,8 @@ class Macro:
 {stimulus}
 rip inps inp 1k
 rin inns inn 1k
+cip inp 0 2p
+cin inn 0 2p
 {self._pins(code, pd_wave)}
 xdut vdda vddd 0 inp inn out vcm pd tune0 tune1 tune2 tune3 tune4 touvra
 cadc out 0 2p
@@ -123,13 +126,19 @@ save out
         if abs(quiet[1] - quiet[0]) > DRIFT_LIMIT:
             raise SimulationError(f"code {code}: OUT still moves by {abs(quiet[1] - quiet[0]) * 1e3:.2f} mV "
                                   f"before the step at {start * 1e6:.0f} us")
+        self.records[code] = (time, value, start + EDGE / 2)
         return step_peak(time, value, start + EDGE / 2)
+
+    def shape(self, code):
+        """Shape error of the step run that the search made at this code."""
+        self.peak_time(code)
+        return shape_error(*self.records[code])
 
     def peak_time(self, code):
         if code not in self.peaks:
             estimate = 3.2e-6 * 1.075 ** code
             start = max(20e-6, 4 * estimate)
-            stop = start + 4 * estimate
+            stop = start + 5 * estimate
             for _ in range(3):
                 try:
                     self.peaks[code] = self.step(code, start, stop)
@@ -186,7 +195,8 @@ save out
         pd_wave = f"pwl(0 0 {RAMP:g} {core:g} {release:g} {core:g} {release + EDGE:g} 0)"
         supplies = (f"vdda vdda 0 pwl(0 0 {RAMP:g} {{vdd}})\n"
                     f"vddd vddd 0 pwl(0 0 {RAMP:g} {{vdd_core}})")
-        stimulus = "vip inps 0 0.9\nvin inns 0 0.9"
+        stimulus = (f"vip inps 0 pwl(0 0 {RAMP:g} 0.9)\n"
+                    f"vin inns 0 pwl(0 0 {RAMP:g} 0.9)")
         output = f"wake_code{code}.txt"
         control = f"tran {stop / 4000:g} {stop:g} 0 {stop / 1000:g} uic\nwrdata {output} v(out)"
         deck = self._deck(f"Touvra wake-up at tune code {code}", stimulus, code, control, pd_wave,

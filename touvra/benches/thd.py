@@ -1,4 +1,6 @@
-"""THD bench: the codes nearest 4 us and 20 us, a tone at each one's gain peak, 1 Vpp at OUT."""
+"""THD bench: the codes nearest 4 us and 20 us, a tone at each one's gain peak, 1 Vpp at OUT.
+
+The step runs of the search also give the shape error at those two codes."""
 
 import sys
 
@@ -29,6 +31,7 @@ def main():
                   f"input {amplitude * 1e3:.1f} mV peak differential, "
                   f"output {result.fundamental * 1e3:.1f} mV peak")
             print(f"thd_{label}_pct = {result.thd_pct:.4f}")
+            print(f"shape_{label}_pct = {macro.shape(code).error_pct:.3f}")
         print(f"step runs for the search {len(macro.peaks)}, simulations {macro.runs}")
     except (MeasurementError, SimulationError) as error:
         print(f"thd: {error}", file=sys.stderr)

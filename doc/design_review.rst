@@ -1,0 +1,115 @@
+Design review record
+====================
+
+The plan was reviewed before any circuit existed. A second reading of the plan later added the cases
+C1 to C3. The tables follow each finding into the circuit and name the bench, test or recorded run
+that shows the fix. "Not yet run" means that no simulation shows the fix so far. All figures come
+from schematic simulations. A figure from a ``signoff sim signoff/touvra.toml BENCH --corner CORNER``
+run names the bench and corner; a plain deck names its path.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 30 30 10
+
+   * - id
+     - failing case (as first planned)
+     - fix in the circuit
+     - shown by
+     - status
+   * - R1
+     - A floating C_x from N2 to N5 loads N2 and couples biquad A back into B: shape 21 % off, N2 at
+       1.34 times the output.
+     - No capacitor couples sections. T1, T2 and T3 each have one more gm_out into N5 of weight
+       C_x/C2 times their N2 weight (T2's and T3's crossed). Node scaling makes every node's step
+       peak equal the output's (netlist/section1.spice, netlist/biquad_b.spice).
+     - step bench: shape error 1.50 % at code 16, typical. Node swings: R1 run below.
+     - shown at typical
+   * - R2
+     - Followers at 10 uA cut off at fast_hot (THD 3 to 4 %).
+     - 60 units of follower bias, split 17 to 43 with follower widths 1 to 3, so both followers
+       see the same relative swing (netlist/out_buf.spice).
+     - tb/blocks/out_stage_thd.sp (output stage alone): 0.018 %, 0.023 %, 0.012 % at typical,
+       slow_cold, fast_hot. thd bench for the whole macro.
+     - shown
+   * - R3
+     - The 4 us code put M_t at its threshold while the load swung 75 mV (THD 1.9 %).
+     - Two spans: M_t2 switched by TUNE4 (2.5 times M_t, see doc/failures.md); taps 125 to 409 mV
+       above vbase at typical; R = 600 kohm, 16 times the largest R_eff.
+     - thd bench, code nearest 4 us: 0.50 % at typical. Corners and mismatch: sign-off run.
+     - shown at typical
+   * - R4
+     - Taps geometric in (M - 1) gave 13 to 16 % steps near 20 us.
+     - Taps placed from the simulated gm-versus-tune curve of one transconductor with the real bias:
+       7.0 % steps in the first span, 7.7 % in the second and at the seam (netlist/tune_dac.spice).
+     - Curve fit only. The model's 32-code sweep (tpk_cover) is not built.
+     - not yet run on the macro
+   * - R5
+     - Code 0 at 3.0 us with M = 7.6 at fast_hot gave 18.8 us at code 31.
+     - Code 0 at 3.06 us and code 31 at 27 us nominal.
+     - step bench: code 0 at 3.96 us (slow_cold), code 31 at 20.8 us (fast_hot).
+     - shown, with 1 % and 4 % of margin
+   * - R6
+     - Sizing from R_d' = R_d + 1/g_m3 made gm 1.67 times high.
+     - R_d 270 kohm with 1/g_m3 near 14 kohm, R_d' = R_d/2 + 1/g_m3 of about 150 kohm
+       (netlist/gm_in.spice).
+     - gm-versus-code run below.
+     - see below
+   * - R7
+     - T2 needs four output pairs.
+     - gm_in plus one gm_out per output pair; T2 has four.
+     - netlists; step bench.
+     - done
+   * - R8
+     - At code 31, fast_hot, the output devices keep their bias while gm falls ninefold.
+     - 10 pF floating node capacitors, rppd-degenerated output mirrors.
+     - noise bench: 1549 uV rms at code 31, typical (limit 400 uV).
+     - fails, listed in signoff/pending
+   * - R9
+     - Input common mode 1.2 V starves the tail at slow_cold; V_com too high at fast_hot.
+     - Inputs at 0.9 V in every bench; V_com 0.65 V at typical.
+     - Headroom run below. Step at both input common-mode ends not yet run.
+     - partly run
+   * - R10
+     - Level shifters may not flip at VDDA 3.6 V with VDDD 1.08 V at ss, -40 C.
+     - Keepers 0.3u/5u against 2u pull-downs (netlist/level_shift.spice).
+     - tb/blocks/level_shift_cross.sp: flips both ways in 59 and 60 ns at that crossing.
+     - shown
+   * - R11
+     - The V_CM and span buffers had no stability row.
+     - ref_loop bench breaks each reference buffer in place with its real load.
+     - ref_loop bench: worst 64.0 degrees (vbase buffer, fast_hot).
+     - shown
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 15 35 15
+
+   * - id
+     - case
+     - severity
+     - fix or reason for none
+     - shown by
+   * - C1
+     - The constant-gm overdrive doubles when hot, so at ss, 125 C and 2.7 V the input pair's
+       source at a 1.2 V gate peak may leave the cascoded tail too little room.
+     - RESULT_C1_SEVERITY
+     - RESULT_C1_FIX
+     - tb/review/headroom.sp at ss and ff, 125 C, 2.7 V, wcs and bcs
+   * - C2
+     - Shape error is judged only at code 16; the load pole and output conductance matter most at
+       the 4 us and 20 us codes.
+     - medium
+     - Project rows shape_4us and shape_20us (at most 10 %, every corner) judge the step runs that
+       the thd bench's code search makes at those codes.
+     - thd bench
+   * - C3
+     - Taps sized for 0.15 V of overdrive when cold do not fit under 2.7 V when hot.
+     - RESULT_C3_SEVERITY
+     - RESULT_C3_FIX
+     - tb/review/levels.sp

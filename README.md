@@ -1,0 +1,118 @@
+# Touvra
+
+Touvra is a tunable pulse-shaping filter macro for a barcode-scanner microcontroller on IHP SG13G2.
+It is a fifth-order, fully differential gm-C filter whose step response peaks at a time set by five
+static tune pins, from about 3 us to about 28 us at typical. It sits between a photodiode amplifier
+and the ADC, and it implements
+
+H(s) = s (1513.6 - 76.52 s + 38.45 s^2) / (1681.8 + 1484.5 s + 581.9 s^2 + 128.6 s^3 + 16.4 s^4 + s^5)
+
+in normalised frequency. Every transconductor is a source-degenerated PMOS pair feeding a
+differential active load (V. I. Prodanov and M. M. Green, "A Differential Active Load and its
+Applications in CMOS Analog Circuit Designs", IEEE Transactions on Circuits and Systems II, 1997,
+sections II and III). A triode device across the load sets its effective resistance, so the tune
+voltage scales every transconductance together and the response keeps its shape.
+
+The whole macro is transistor-level SPICE for ngspice 45 on the kit's sg13_hv devices, rppd, rhigh
+and cap_cmim. No layout exists yet.
+
+## Block diagram
+
+```
+ INP,INN ──► T0 ──► [N1] S1 ──► [N2,N3] biquad B ──► [N4,N5] biquad A ──► out_buf ──► opamp2 ──► OUT
+                      │  T1          │   T2, T3          ▲   T4, T5          followers   difference
+                      │              │                   │                    30 uA x2   amplifier
+                      └──────────────┴── s and s^2 feedforward into N5 (extra gm_out of T1, T2, T3)
+
+ PD, TUNE0..4 (1.2 V) ──► level_shift x6 ──► bias (constant gm, VCM, vbase, vspan) ──► tune_dac ──► vtune, vtune2
+```
+
+| block | file | contents |
+|---|---|---|
+| gm_in | netlist/gm_in.spice | degenerated PMOS pair, 5 uA a side, differential active load with M_t and M_t2 |
+| gm_out | netlist/gm_out.spice | one output pair of weight k, cascoded three-mirror difference |
+| cm_reg | netlist/cm_reg.spice | common-mode regulator of one node pair |
+| bias | netlist/bias.spice | constant-gm generator, start-up, cascoded mirrors, V_CM buffer, string references |
+| level_shift | netlist/level_shift.spice | 1.2 V to VDDA shifter |
+| tune_dac | netlist/tune_dac.spice | 16-tap rhigh string, transmission-gate tree, span switch |
+| opamp2 | netlist/opamp2.spice | two-stage Miller op-amp |
+| out_buf | netlist/out_buf.spice | PMOS followers and the four 100 kohm resistors |
+| section1, biquad_b, biquad_a, filter, touvra | netlist/ | levels above the leaf blocks |
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| VDDA, VSS | supply | 2.7 to 3.6 V |
+| VDDD | supply | core domain of the control pins, 1.08 to 1.32 V |
+| INP, INN | input | differential input, common mode 0.75 to 1.05 V |
+| OUT | output | single-ended output, baseline at VCM, drives the 2 pF ADC input |
+| VCM | output | 0.9 V common-mode reference, 10 pF and 10 uA at most |
+| PD | input | power-down, active high (VDDD level) |
+| TUNE4..TUNE0 | input | tune code, TUNE4 selects the slower span (VDDD level) |
+
+## Results
+
+All figures are from schematic simulations of the whole macro (or of the block named) with
+`signoff sim signoff/touvra.toml BENCH --corner CORNER`. Corners are typical (tt, 3.3 V, 27 C),
+slow_cold (ss, 2.7 V, -40 C, resistors and capacitors wcs) and fast_hot (ff, 3.6 V, 125 C, bcs).
+Rows that are not met are in `signoff/pending` with their figure and reason.
+
+| row | limit | typical | slow_cold | fast_hot | bench |
+|---|---|---|---|---|---|
+| shape error at code 16 (function) | 10 % | RESULT_SHAPE_T | RESULT_SHAPE_S | RESULT_SHAPE_F | step |
+| peak time at code 0 | at most 4 us | RESULT_TMIN_T | RESULT_TMIN_S | RESULT_TMIN_F | step |
+| peak time at code 31 | at least 20 us | RESULT_TMAX_T | RESULT_TMAX_S | RESULT_TMAX_F | step |
+| THD, code nearest 4 us, 1 Vpp | 1 % | RESULT_THD4_T | RESULT_THD4_S | RESULT_THD4_F | thd |
+| THD, code nearest 20 us, 1 Vpp | 1 % | RESULT_THD20_T | RESULT_THD20_S | RESULT_THD20_F | thd |
+| output noise, 1 kHz to 1 MHz, worst code | 400 uV | RESULT_NOISE_T | RESULT_NOISE_S | RESULT_NOISE_F | noise |
+| supply current | 500 uA | RESULT_IDD_T | | | supply |
+| power-down current | 2 uA | RESULT_IPD_T | RESULT_IPD_S | RESULT_IPD_F | powerdown |
+| wake-up at the 4 us code | 60 us | RESULT_WAKE_T | RESULT_WAKE_S | RESULT_WAKE_F | wakeup |
+| output amplifier phase margin | 45 deg | RESULT_BUF_T | RESULT_BUF_S | RESULT_BUF_F | buffer_loop |
+| common-mode loops, worst | 45 deg | RESULT_CM_T | RESULT_CM_S | RESULT_CM_F | cm_loop |
+| reference buffers, worst | 45 deg | RESULT_REF_T | RESULT_REF_S | RESULT_REF_F | ref_loop |
+| bias start-up after a slow ramp | 20 us | RESULT_START_T | RESULT_START_S | RESULT_START_F | bias_startup |
+
+The model rows (coverage of 4 to 20 us, peak flatness, model agreement) wait for the error and noise
+model and are listed as not built. So are the layout of biquad A, its configuration of kind analog,
+the DAC-tap fault and the layout fault.
+
+![Step response at typical](doc/step_typical.png)
+
+`doc/step_typical.png` is generated by `make plot` from the step bench at typical.
+
+## Sign-off
+
+The project needs the `signoff` command, which judges the benches against the specification's
+limits at every corner. Only a run whose last line reads SIGNOFF PASS is signed off. While rows are
+pending, `signoff run signoff/touvra.toml` ends SIGNOFF OPEN.
+
+The configuration `signoff/touvra.toml` includes `signoff/touvra.limits.toml`, an exact copy of the
+locked limits, and adds `rshunt=1e12` to every simulation. ngspice often finds no operating point for
+the whole macro without it. The shunts add at most a few nanoamps in all, which is below the
+resolution of every row.
+
+## Set-up
+
+The machine must have ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`. Then:
+
+```
+python3 -m pip install -r requirements.txt
+make tools
+```
+
+## Use
+
+```
+make step     # step response of the macro at typical: peak times, shape error, build/step_typical.png
+make test     # measurement code tests
+```
+
+Other targets: `make bench-NAME CORNER=slow_cold` runs one bench, `make signoff` runs the whole
+sign-off, `make blocks` runs the block-level decks under `tb/blocks/` with plain ngspice.
+
+## Documents
+
+- `doc/design_review.md`: the design review's findings, their fixes and the runs that show them.
+- `doc/failures.md`: design failures met and their fixes.
