@@ -23,10 +23,12 @@ Findings of the first review
      - A floating C_x from N2 to N5 loads N2 and couples biquad A back into B: shape 21 % off, N2 at
        1.34 times the output.
      - No capacitor couples sections. T1, T2 and T3 each have one more gm_out into N5 of weight
-       C_x/C2 times their N2 weight (T2's and T3's crossed). Node scaling makes every node's step
-       peak equal the output's (netlist/section1.spice, netlist/biquad_b.spice).
-     - step bench: shape error 1.50 % at code 16, typical. Node swings: R1 run below.
-     - shown at typical
+       C_x/C2 times their N2 weight (T2's and T3's crossed). The node scaling was chosen on the ideal H(s) so that every node's step
+       peak equals the output's (netlist/section1.spice, netlist/biquad_b.spice).
+     - step bench: shape error 1.6 % at code 16, typical. tb/review/node_swing.sp at typical: at the
+       gain-peak tone every node stays within 0.97 times the output at codes 4 and 27; on a step
+       N1 and N3 reach 1.17 (code 4) and 1.23 (code 27) times the output.
+     - tone met; step 2 % over at code 27
    * - R2
      - Followers at 10 uA cut off at fast_hot (THD 3 to 4 %).
      - 60 units of follower bias, split 17 to 43 with follower widths 1 to 3, so both followers
@@ -38,8 +40,8 @@ Findings of the first review
      - The 4 us code put M_t at its threshold while the load swung 75 mV (THD 1.9 %).
      - Two spans: M_t2 switched by TUNE4 (2.5 times M_t, see doc/failures.md); taps 125 to 409 mV
        above vbase at typical; R = 600 kohm, 16 times the largest R_eff.
-     - thd bench, code nearest 4 us: 0.50 % at typical. Corners and mismatch: sign-off run.
-     - shown at typical
+     - thd bench, code nearest 4 us: 0.55 % (typical), 0.15 % (fast_hot), 1.44 % (slow_cold, see C3).
+     - fails at slow_cold
    * - R4
      - Taps geometric in (M - 1) gave 13 to 16 % steps near 20 us.
      - Taps placed from the simulated gm-versus-tune curve of one transconductor with the real bias:
@@ -55,8 +57,10 @@ Findings of the first review
      - Sizing from R_d' = R_d + 1/g_m3 made gm 1.67 times high.
      - R_d 270 kohm with 1/g_m3 near 14 kohm, R_d' = R_d/2 + 1/g_m3 of about 150 kohm
        (netlist/gm_in.spice).
-     - gm-versus-code run below.
-     - see below
+     - tb/review/gm_tune.sp at typical: simulated gm over g_m2 R_eff / R_d' is 0.982 to 0.994 at all
+       32 codes (R_d' 148.4 kohm from g_m3 61.2 uS), 8.92:1 from code 0 to code 31, monotonic at
+       the seam.
+     - shown
    * - R7
      - T2 needs four output pairs.
      - gm_in plus one gm_out per output pair; T2 has four.
@@ -70,8 +74,11 @@ Findings of the first review
    * - R9
      - Input common mode 1.2 V starves the tail at slow_cold; V_com too high at fast_hot.
      - Inputs at 0.9 V in every bench; V_com 0.65 V at typical.
-     - Headroom run below. Step at both input common-mode ends not yet run.
-     - partly run
+     - tb/review/headroom.sp and tb/review/levels.sp at code 0: input pair source 1.99 V at a 1.2 V
+       gate peak at slow_cold (0.71 V left to VDDA), V_com 0.73 V (slow_cold) and 0.55 V
+       (fast_hot), pair drain limit 1.38 V and 1.12 V against drains of 0.80 V and 0.62 V. Step at
+       both input common-mode ends not yet run.
+     - headroom shown
    * - R10
      - Level shifters may not flip at VDDA 3.6 V with VDDD 1.08 V at ss, -40 C.
      - Keepers 0.3u/5u against 2u pull-downs (netlist/level_shift.spice).
@@ -98,8 +105,10 @@ Cases of the second review
    * - C1
      - The constant-gm overdrive doubles when hot, so at ss, 125 C and 2.7 V the input pair's
        source at a 1.2 V gate peak may leave the cascoded tail too little room.
-     - RESULT_C1_SEVERITY
-     - RESULT_C1_FIX
+     - low
+     - None needed. The constant-gm overdrive does grow when hot, but at ss and ff, 125 C, 2.7 V
+       with wcs and bcs the cascoded tail stays saturated with at least 0.33 V to spare (both
+       gates at 1.2 V, ss with bcs).
      - tb/review/headroom.sp at ss and ff, 125 C, 2.7 V, wcs and bcs
    * - C2
      - Shape error is judged only at code 16; the load pole and output conductance matter most at
@@ -107,9 +116,12 @@ Cases of the second review
      - medium
      - Project rows shape_4us and shape_20us (at most 10 %, every corner) judge the step runs that
        the thd bench's code search makes at those codes.
-     - thd bench
+     - thd bench at every corner
    * - C3
      - Taps sized for 0.15 V of overdrive when cold do not fit under 2.7 V when hot.
-     - RESULT_C3_SEVERITY
-     - RESULT_C3_FIX
-     - tb/review/levels.sp
+     - high
+     - Holds in part. At slow_cold the lowest tap gives only 0.128 V of overdrive (0.097 V above
+       vbase), and THD at the 4 us code is 1.44 %. At ss, 125 C, 2.7 V the top tap and vspan still
+       fit (0.54 V below VDDA with bcs), but code 31 then peaks at 19.89 us, under 20 us. Both stay
+       open on the pending list; the suggested four spans of eight taps is not built.
+     - tb/review/levels.sp, tb/review/peak_time.sp; thd bench at slow_cold

@@ -33,6 +33,19 @@ gain of 1e-7. The cm_loop bench now holds each cm_reg's DC level through a large
 the loop gain as the impedance of the rest of the node pair over the cm_reg's own port impedance,
 both by common-mode current injection.
 
+**Common mode runs away at start-up.** Starting from all nodes at 0 V, N2 and N5 rise to about
+2.9 V within 3 us, because the charging currents of the many gm_out mirrors into those nodes exceed
+what cm_reg can sink. With ideal bias sources the nodes came back after 15 us; with the real bias
+block after a power-down release they stayed near 2.8 V with a 450 kHz limit cycle, and OUT never
+settled (wake-up bench). Holding the tune lines high instead of low during the release did not
+change the excursion. cm_reg's correction was raised from a quarter to the full reference-branch
+current (about 1 uA each way), which brought the ideal-bias recovery to 8 us and the node common
+modes from 0.96 V to 0.90 V. The wake-up with the real bias block is still open.
+
+**THD at the 4 us code at slow_cold.** At slow_cold the 4 us code is code 0, whose triode overdrive
+is only 0.128 V (the span follows V_ov,B, which shrinks when cold), while the load swings 109 mV at
+1 Vpp out. THD is 1.44 % against 1 %. Not fixed yet.
+
 ## Bias
 
 **vbase and vspan buffers unstable at first.** The first cut had 11 and 17 degrees of phase margin.
@@ -54,8 +67,14 @@ sit in moderate inversion. R_B is now about 97 kohm.
 times typical), so vbase misses the load's own V_com + V_t by -1, -13 and +25 mV at typical,
 slow_cold and fast_hot. At fast_hot that is about a sixth of the lowest tap overdrive. Not fixed yet.
 
-**VCM noise at the output.** V_CM was the generator current through an rppd into a diode, so the
-generator's current noise reached OUT one to one: about 450 uV rms over 1 kHz to 1 MHz at typical.
+**VCM noise at the output.** V_CM is the generator current through an rppd into a diode, so the
+generator's current noise reaches OUT one to one: about 430 uV rms over 1 kHz to 1 MHz at typical,
+380 at slow_cold and 510 at fast_hot (tb/blocks/vcm_noise.sp). A variant that fed the reference
+branch from a copy of vbp filtered by 32 Mohm and 20 pF, with timers that short the filter for the
+first microseconds after release, gave 34, 29 and 44 uV and kept every reference bench within its
+limit. It was not adopted, because with it ngspice found no operating point for the whole macro even
+at typical, and the transient fallback left the filter's 640 us node unsettled, so every step bench
+saw OUT drifting before the step. It also adds about 31,000 um2 of capacitor. Not fixed yet.
 
 ## Output stage
 
