@@ -25,9 +25,10 @@ Findings of the first review
      - No capacitor couples sections. T1, T2 and T3 each have one more gm_out into N5 of weight
        C_x/C2 times their N2 weight (T2's and T3's crossed). The node scaling was chosen on the ideal H(s) so that every node's step
        peak equals the output's (netlist/section1.spice, netlist/biquad_b.spice).
-     - step bench: shape error 1.6 % at code 16, typical. tb/review/node_swing.sp at typical: at the
-       gain-peak tone every node stays within 0.97 times the output at codes 4 and 27; on a step
-       N1 and N3 reach 1.17 (code 4) and 1.23 (code 27) times the output.
+     - step bench: shape error 1.6 % at code 16, typical. tb/review/node_swing.sp at typical, run on
+       the design before the triode devices were lengthened: at the gain-peak tone every node stays
+       within 0.97 times the output at codes 4 and 27; on a step N1 and N3 reach 1.17 (code 4) and
+       1.23 (code 27) times the output. Not yet run on the current design.
      - tone met; step 2 % over at code 27
    * - R2
      - Followers at 10 uA cut off at fast_hot (THD 3 to 4 %).
@@ -38,28 +39,32 @@ Findings of the first review
      - shown
    * - R3
      - The 4 us code put M_t at its threshold while the load swung 75 mV (THD 1.9 %).
-     - Two spans: M_t2 switched by TUNE4 (2.5 times M_t, see doc/failures.md); taps 125 to 409 mV
-       above vbase at typical; R = 600 kohm, 16 times the largest R_eff.
-     - thd bench, code nearest 4 us: 0.55 % (typical), 0.15 % (fast_hot), 1.44 % (slow_cold, see C3).
-     - fails at slow_cold
+     - Two spans: M_t2 (2.2 times M_t, both 2.2 um long) switched by TUNE4; 16 taps from 198 to
+       654 mV above vbase at typical, a span of 0.66 V; R = 600 kohm, 16 times the largest R_eff.
+     - thd bench, code nearest 4 us: 0.35 % (typical), 0.93 % (slow_cold). With 1.5 um devices and
+       a 0.45 V span it had been 1.44 % at slow_cold (see C3).
+     - shown at typical and slow_cold
    * - R4
      - Taps geometric in (M - 1) gave 13 to 16 % steps near 20 us.
      - Taps placed from the simulated gm-versus-tune curve of one transconductor with the real bias:
-       7.0 % steps in the first span, 7.7 % in the second and at the seam (netlist/tune_dac.spice).
+       7.1 % steps in the first span, 7.5 % in the second, 6.3 % at the seam by the curve; taps 13 to
+       15 were then raised for R5, which makes the steps at codes 13 to 15 and 29 to 31 larger
+       (netlist/tune_dac.spice).
      - Curve fit only. The model's 32-code sweep (tpk_cover) is not built.
      - not yet run on the macro
    * - R5
      - Code 0 at 3.0 us with M = 7.6 at fast_hot gave 18.8 us at code 31.
-     - Code 0 at 3.06 us and code 31 at 27 us nominal.
-     - step bench: code 0 at 3.96 us (slow_cold), code 31 at 20.8 us (fast_hot).
-     - shown, with 1 % and 4 % of margin
+     - Code 0 at 3.1 us and code 31 at about 27 us at typical.
+     - step bench: code 0 at 3.80 us (slow_cold), code 31 at 20.5 us (fast_hot).
+     - shown, with 5 % and 2.5 % of margin
    * - R6
      - Sizing from R_d' = R_d + 1/g_m3 made gm 1.67 times high.
      - R_d 270 kohm with 1/g_m3 near 14 kohm, R_d' = R_d/2 + 1/g_m3 of about 150 kohm
        (netlist/gm_in.spice).
-     - tb/review/gm_tune.sp at typical: simulated gm over g_m2 R_eff / R_d' is 0.982 to 0.994 at all
-       32 codes (R_d' 148.4 kohm from g_m3 61.2 uS), 8.92:1 from code 0 to code 31, monotonic at
-       the seam.
+     - tb/review/gm_tune.sp at typical, run on the design before the triode devices were
+       lengthened: simulated gm over g_m2 R_eff / R_d' is 0.982 to 0.994 at all 32 codes (R_d'
+       148.4 kohm from g_m3 61.2 uS), 8.92:1 from code 0 to code 31, monotonic at the seam. The
+       input stage did not change since.
      - shown
    * - R7
      - T2 needs four output pairs.
@@ -120,8 +125,10 @@ Cases of the second review
    * - C3
      - Taps sized for 0.15 V of overdrive when cold do not fit under 2.7 V when hot.
      - high
-     - Holds in part. At slow_cold the lowest tap gives only 0.128 V of overdrive (0.097 V above
-       vbase), and THD at the 4 us code is 1.44 %. At ss, 125 C, 2.7 V the top tap and vspan still
-       fit (0.54 V below VDDA with bcs), but code 31 then peaks at 19.89 us, under 20 us. Both stay
-       open on the pending list; the suggested four spans of eight taps is not built.
+     - Held for the first design. With 1.5 um triode devices and a 0.45 V span the lowest tap gave
+       only 0.128 V of overdrive at slow_cold and THD at the 4 us code was 1.44 %; at ss, 125 C,
+       2.7 V with bcs code 31 peaked at 19.89 us. The triode devices are now 2.2 um long and the
+       span 0.66 V, which gives 0.93 % at slow_cold. The wider span brings vspan closer to VDDA
+       when hot at 2.7 V; that crossing is on the pending list until it is run again. The four
+       spans of eight taps were not built.
      - tb/review/levels.sp, tb/review/peak_time.sp; thd bench at slow_cold

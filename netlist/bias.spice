@@ -59,8 +59,8 @@ xref_cm_n vcm_diode vcm_diode vss vss sg13_hv_nmos w=2u l=2u ng=1 ad=0.58p as=0.
 * density, and span_ref adds 2 i r_s, which follows v_ov,b
 xref_str_p ref_str_cas vbp vdd vdd sg13_hv_pmos w=8u l=2u ng=2 ad=2.32p as=2.32p pd=17.16u ps=17.16u ; two units
 xref_str_pc span_ref vbpc ref_str_cas vdd sg13_hv_pmos w=8u l=1u ng=2 ad=2.32p as=2.32p pd=17.16u ps=17.16u ; two unit cascodes
-xref_span span_ref base_ref vss rppd w=0.5u l=444u b=0 ; 0.45 v span at typical
-xref_mt base_ref base_ref com_ref vss sg13_hv_nmos w=8u l=1.5u ng=8 ad=2.32p as=2.32p pd=20.64u ps=20.64u ; eight m_t fingers at 0.25 ua each
+xref_span span_ref base_ref vss rppd w=0.5u l=653u b=0 ; 0.66 v span at typical
+xref_mt base_ref base_ref com_ref vss sg13_hv_nmos w=8u l=2.2u ng=8 ad=2.32p as=2.32p pd=20.64u ps=20.64u ; eight m_t fingers at 0.25 ua each
 xref_m1 com_ref com_ref vss vss sg13_hv_nmos w=9.6u l=2u ng=2 ad=2.784p as=2.784p pd=20.36u ps=20.36u ; m1 density, 24u at 5 ua
 
 * vcm buffer

@@ -1,25 +1,25 @@
 .subckt tune_dac t0 t0b t1 t1b t2 t2b t3 t3b t4 t4b pd pdb vbase vspan vtune vtune2 vdd vss
 
-* string, taps placed from the simulated tune curve so the peak time steps by about 7 % a code,
-* then lowered 3.5 % so that code 0 stays under 4 us at slow_cold
+* string, taps placed from the simulated tune curve so the peak time steps by about 7 % a code;
+* taps 13 to 15 are raised so that code 31 stays above 20 us at fast_hot
 * a segment of r ohm is (r - 322)/3238 um long, 322 ohm being its two heads
-xrs0 vbase tap0 vss rhigh w=0.5u l=19.23u b=0 ; tap 0, 125.1 mv above vbase
-xrs1 tap0 tap1 vss rhigh w=0.5u l=1.80u b=0 ; tap 1, 137.3 mv
-xrs2 tap1 tap2 vss rhigh w=0.5u l=1.88u b=0 ; tap 2, 150.2 mv
-xrs3 tap2 tap3 vss rhigh w=0.5u l=2.02u b=0 ; tap 3, 163.9 mv
-xrs4 tap3 tap4 vss rhigh w=0.5u l=2.12u b=0 ; tap 4, 178.2 mv
-xrs5 tap4 tap5 vss rhigh w=0.5u l=2.26u b=0 ; tap 5, 193.5 mv
-xrs6 tap5 tap6 vss rhigh w=0.5u l=2.41u b=0 ; tap 6, 209.7 mv
-xrs7 tap6 tap7 vss rhigh w=0.5u l=2.54u b=0 ; tap 7, 226.8 mv
-xrs8 tap7 tap8 vss rhigh w=0.5u l=2.71u b=0 ; tap 8, 244.9 mv
-xrs9 tap8 tap9 vss rhigh w=0.5u l=2.87u b=0 ; tap 9, 264.1 mv
-xrs10 tap9 tap10 vss rhigh w=0.5u l=3.08u b=0 ; tap 10, 284.7 mv
-xrs11 tap10 tap11 vss rhigh w=0.5u l=3.26u b=0 ; tap 11, 306.4 mv
-xrs12 tap11 tap12 vss rhigh w=0.5u l=3.48u b=0 ; tap 12, 329.5 mv
-xrs13 tap12 tap13 vss rhigh w=0.5u l=3.72u b=0 ; tap 13, 354.3 mv
-xrs14 tap13 tap14 vss rhigh w=0.5u l=3.99u b=0 ; tap 14, 380.7 mv
-xrs15 tap14 tap15 vss rhigh w=0.5u l=4.26u b=0 ; tap 15, 408.9 mv
-xrs16 tap15 top vss rhigh w=0.5u l=6.18u b=0 ; top segment
+xrs0 vbase tap0 vss rhigh w=0.5u l=30.44u b=0 ; tap 0, 198.0 mv above vbase
+xrs1 tap0 tap1 vss rhigh w=0.5u l=2.74u b=0 ; tap 1, 216.4 mv
+xrs2 tap1 tap2 vss rhigh w=0.5u l=2.91u b=0 ; tap 2, 235.9 mv
+xrs3 tap2 tap3 vss rhigh w=0.5u l=3.08u b=0 ; tap 3, 256.5 mv
+xrs4 tap3 tap4 vss rhigh w=0.5u l=3.26u b=0 ; tap 4, 278.3 mv
+xrs5 tap4 tap5 vss rhigh w=0.5u l=3.46u b=0 ; tap 5, 301.4 mv
+xrs6 tap5 tap6 vss rhigh w=0.5u l=3.68u b=0 ; tap 6, 325.9 mv
+xrs7 tap6 tap7 vss rhigh w=0.5u l=3.93u b=0 ; tap 7, 352.0 mv
+xrs8 tap7 tap8 vss rhigh w=0.5u l=4.17u b=0 ; tap 8, 379.7 mv
+xrs9 tap8 tap9 vss rhigh w=0.5u l=4.45u b=0 ; tap 9, 409.2 mv
+xrs10 tap9 tap10 vss rhigh w=0.5u l=4.76u b=0 ; tap 10, 440.7 mv
+xrs11 tap10 tap11 vss rhigh w=0.5u l=5.08u b=0 ; tap 11, 474.3 mv
+xrs12 tap11 tap12 vss rhigh w=0.5u l=5.45u b=0 ; tap 12, 510.3 mv
+xrs13 tap12 tap13 vss rhigh w=0.5u l=6.64u b=0 ; tap 13, 554.0 mv
+xrs14 tap13 tap14 vss rhigh w=0.5u l=7.31u b=0 ; tap 14, 602.0 mv
+xrs15 tap14 tap15 vss rhigh w=0.5u l=7.92u b=0 ; tap 15, 654.0 mv
+xrs16 tap15 top vss rhigh w=0.5u l=0.93u b=0 ; top segment
 
 * string switch
 xnstring vspan pdb top vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u ; helps the pmos at a low vspan

@@ -11,9 +11,9 @@ rpd pd_drive pd 10k
 rpdb pdb_drive pdb 10k
 xbias pd pdb vbp vbpc vbn vbnc vcm vbase vspan vdd 0 bias
 
-* tune string, 225 kohm, and tune-line gates at its ends
-xstring_top vspan string_mid 0 rhigh w=0.5u l=34.7u b=0
-xstring_bottom string_mid vbase 0 rhigh w=0.5u l=34.7u b=0
+* tune string, 330 kohm, and tune-line gates at its ends
+xstring_top vspan string_mid 0 rhigh w=0.5u l=50.9u b=0
+xstring_bottom string_mid vbase 0 rhigh w=0.5u l=50.9u b=0
 ctune_top vspan 0 3p
 ctune_bottom vbase 0 3p
 

@@ -13,10 +13,18 @@ systematic current per unit of weight, several microamps on N5, far beyond the 0
 can correct. The mirror is now ratioed by fingers of one device width and by parallel copies of one
 resistor, which brought the error to about 0.5 nA per unit of weight.
 
-**Tuning range short of the two-span target.** With M_t2 at 2.2 times M_t the conductance ratio
-between the spans at one tap was 2.86, so the two spans could give at most about 8.2:1 of monotonic
-peak time (code 0 at 3.16 us meant code 31 at 24.3 us, below the 26 us target). M_t2 is now 2.5
-times M_t, which gives a ratio near 3.1 and lets code 31 reach 27.9 us with code 0 at 3.17 us.
+**Tuning range short of the two-span target.** With M_t2 at 2.2 times M_t (both 1.5 um long) the
+conductance ratio between the spans at one tap was 2.86, so the two spans could give at most about
+8.2:1 of monotonic peak time (code 0 at 3.16 us meant code 31 at 24.3 us, below the 26 us target).
+M_t2 went to 2.5 times M_t for a while; see the next entry for the design that replaced it.
+
+**THD at the 4 us code at slow_cold.** The span follows V_ov,B, which shrinks when cold, so with
+1.5 um triode devices and a 0.45 V span the lowest tap gave only 0.128 V of overdrive at slow_cold
+while the load swung 109 mV at 1 Vpp out. THD at the 4 us code was 1.44 % there (limit 1 %). M_t and
+M_t2 are now 2.2 um long, M_t2 is back at 2.2 times M_t, the span is 0.66 V at typical and the taps
+run from 198 to 654 mV above vbase, so the same conductances need about 1.5 times the overdrive.
+The thd bench then gives 0.93 % at slow_cold and 0.35 % at typical. Taps 13 to 15 were raised
+afterwards, because code 31 first came out at 19.98 us at fast_hot.
 
 **Power-down pin shorted to its level-shifted copy.** In the top level the level shifter's output
 was named `pd`, the same node as the `PD` port because SPICE ignores case. The power-down bench read
@@ -41,10 +49,6 @@ settled (wake-up bench). Holding the tune lines high instead of low during the r
 change the excursion. cm_reg's correction was raised from a quarter to the full reference-branch
 current (about 1 uA each way), which brought the ideal-bias recovery to 8 us and the node common
 modes from 0.96 V to 0.90 V. The wake-up with the real bias block is still open.
-
-**THD at the 4 us code at slow_cold.** At slow_cold the 4 us code is code 0, whose triode overdrive
-is only 0.128 V (the span follows V_ov,B, which shrinks when cold), while the load swings 109 mV at
-1 Vpp out. THD is 1.44 % against 1 %. Not fixed yet.
 
 ## Bias
 
