@@ -10,6 +10,9 @@ Touvra common-mode loops of the five integrator node pairs, broken at each cm_re
 .include netlist/opamp2.spice
 .include netlist/out_buf.spice
 .option method=gear reltol=1e-4
+* stronger shunts than elsewhere: the operating point of the split node pairs needs them at
+* slow_cold, and 1 Gohm is far above every node's impedance near the loops' crossover
+.option rshunt=1e9
 .param inj=1
 
 * supply, references and tune lines at code 16

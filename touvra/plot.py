@@ -47,7 +47,7 @@ def main(argv=None):
     parser.add_argument("kind", choices=["step"])
     parser.add_argument("folder", help="run folder of the step bench")
     parser.add_argument("output", help="PNG to write")
-    parser.add_argument("--title", default="Touvra step response, 50 mV input step")
+    parser.add_argument("--title", default="Touvra step response at OUT, 50 mV input step, schematic")
     arguments = parser.parse_args(argv)
     try:
         return plot_step(arguments.folder, arguments.output, arguments.title)

@@ -50,6 +50,18 @@ change the excursion. cm_reg's correction was raised from a quarter to the full 
 current (about 1 uA each way), which brought the ideal-bias recovery to 8 us and the node common
 modes from 0.96 V to 0.90 V. The wake-up with the real bias block is still open.
 
+**Power transitions stop ngspice.** Since the triode devices were lengthened, transients that ramp
+the supplies from zero or switch PD stop with "timestep too small" at node inp (the gate of T0's
+input pair) at typical and slow_cold: the power-down bench at slow_cold about 0.9 us into the ramp,
+the wake-up bench at the release. A 1 ohm source, an input held at 0 V during the ramp, a slower
+ramp, trapezoidal integration, looser tolerances and larger gmin did not help. The power-down bench
+now makes the shunts negligible (it needs no operating point), which lets typical and fast_hot run;
+slow_cold and the wake-up stay open.
+
+**Operating point of the split cm_loop environments.** With the shunts at 10 Gohm the cm_loop
+operating point failed at slow_cold and the transient fallback failed too. The bench uses 1 Gohm,
+which converges at every corner and is far above the node impedances near the loops' crossover.
+
 ## Bias
 
 **vbase and vspan buffers unstable at first.** The first cut had 11 and 17 degrees of phase margin.
