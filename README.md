@@ -126,5 +126,5 @@ sign-off, `make blocks` runs the block-level decks under `tb/blocks/` with plain
 
 ## Documents
 
-- `doc/design_review.md`: the design review's findings, their fixes and the runs that show them.
+- `doc/design_review.rst`: the design review's findings, their fixes and the runs that show them.
 - `doc/failures.md`: design failures met and their fixes.
