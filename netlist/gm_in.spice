@@ -18,6 +18,6 @@ xra dp vcom vss rppd w=0.5u l=1180u b=0 ; 600 kohm, 16 times the largest r_eff
 xrb dn vcom vss rppd w=0.5u l=1180u b=0
 
 * triode tuning devices
-xmt dp vtune dn vss sg13_hv_nmos w=1u l=2.2u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u ; long, so the lowest tap keeps 0.18 v of overdrive
+xmt dp vtune dn vss sg13_hv_nmos w=1u l=2.2u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u ; long, so each conductance needs more overdrive, about 0.2 v at the lowest tap
 xmt2 dp vtune2 dn vss sg13_hv_nmos w=2.2u l=2.2u ng=1 ad=0.64p as=0.64p pd=5u ps=5u ; upper span, 2.2 times m_t
 .ends gm_in

@@ -56,9 +56,8 @@ and cap_cmim. No layout exists yet.
 The figures below come from `signoff run signoff/touvra.toml` (run by `.ci/run` in a fresh clone of
 this repository), which simulates the schematic of the whole macro, or the blocks named by each
 bench, at each corner. Corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C, resistors
-and capacitors wcs) and fast_hot (ff, 3.6 V, 125 C, bcs). The cm_loop and power-down figures come
-from `signoff sim signoff/touvra.toml BENCH --corner CORNER` runs of the committed benches. Every row
-that is not met is in `signoff/pending` with its figure and reason.
+and capacitors wcs) and fast_hot (ff, 3.6 V, 125 C, bcs). Every row that is not met is in
+`signoff/pending` with its figure and reason.
 
 | row | limit | typical | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
