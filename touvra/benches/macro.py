@@ -4,14 +4,13 @@ import os
 import subprocess
 from pathlib import Path
 
-import numpy as np
-
+from ..ideal import peak_value
 from ..measure import shape_error, step_peak
 from ..waveform import MeasurementError, read_wrdata
+from .step import settled_output
 
 PARENTS = ["section1", "biquad_b", "biquad_a", "filter", "touvra"]
 STEP_SIZE = 0.05  # differential, as in tb/step.sp
-DRIFT_LIMIT = 1e-3
 EDGE = 100e-9
 NGSPICE_LIMIT_S = 1800
 
@@ -80,7 +79,7 @@ cadc out 0 2p
 cvcm vcm 0 10p
 .control
 set num_threads=1
-save out
+save out inp inn
 {control}
 .endc
 .end
@@ -118,16 +117,12 @@ save out
         stimulus = (f"vip inps 0 pwl(0 0.9 {start:g} 0.9 {start + EDGE:g} {high:g})\n"
                     f"vin inns 0 pwl(0 0.9 {start:g} 0.9 {start + EDGE:g} {low:g})")
         output = f"step_code{code}.txt"
-        control = f"tran {stop / 4000:g} {stop:g} 0 {(stop - start) / 500:g}\nwrdata {output} v(out)"
+        control = (f"tran {stop / 4000:g} {stop:g} 0 {(stop - start) / 500:g}\n"
+                   f"wrdata {output} v(out) v(inp)-v(inn)")
         deck = self._deck(f"Touvra step at tune code {code}", stimulus, code, control)
         record, = self.run(f"step_code{code}", deck, [output])
-        time, value = record.time, record.signal()
-        quiet = np.interp([start / 2, start], time, value)
-        if abs(quiet[1] - quiet[0]) > DRIFT_LIMIT:
-            raise SimulationError(f"code {code}: OUT still moves by {abs(quiet[1] - quiet[0]) * 1e3:.2f} mV "
-                                  f"before the step at {start * 1e6:.0f} us")
-        self.records[code] = (time, value, start + EDGE / 2)
-        return step_peak(time, value, start + EDGE / 2)
+        self.records[code] = settled_output(record)
+        return step_peak(*self.records[code])
 
     def shape(self, code):
         """Shape error of the step run that the search made at this code."""
@@ -170,7 +165,6 @@ save out
 
     def gain(self, code):
         """Differential gain scale of the filter at a code, from its step peak."""
-        from ..ideal import peak_value
         return self.peak_time(code).height / (peak_value() * STEP_SIZE)
 
     def tone(self, code, frequency, amplitude, settle, periods, max_step):
