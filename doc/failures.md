@@ -121,6 +121,19 @@ pull-downs 2u.
 
 ## Benches
 
+**THD tone twice too large.** The code search stepped each input by a quarter of the 50 mV step, so
+the gain taken from the step peak was half the true gain and the tone came out at 1.9 Vpp at OUT,
+clipped (THD 4 %). Each input now steps by half of the differential step.
+
+**Code 0 slow at slow_cold.** With the first taps code 0 peaked at 4.06 us at slow_cold, over the
+4 us of tpk_short. The taps were lowered 3.5 %, and later placed again for the longer triode devices
+(3.80 us at slow_cold now).
+
+**OUT drifting before the step.** Under mismatch, and at slow_cold, ngspice found the operating point
+only by its transient fallback, which left slow modes unsettled, so steps at 5 us rode on a drift of
+up to 140 mV. The steps now wait 20 us or four estimated peak times, and the bench refuses a record
+whose output moves by more than 1 mV before the step.
+
 **Vectors lost between analyses.** `let` vectors made in one plot are not visible after `op`, `ac`
 or `noise` opens a new plot, so loops printed nothing. Loops now use `foreach` with shell variables,
 or address the constant plot (`const.worst`).
