@@ -3,7 +3,8 @@ CORNER ?= typical
 BENCHES := step thd noise supply powerdown wakeup buffer_loop cm_loop ref_loop bias_startup
 RUNS := build/signoff/touvra.sim
 
-.PHONY: setup tools test step plot signoff lock-check $(addprefix bench-,$(BENCHES)) blocks
+.PHONY: setup tools test step plot signoff lock-check $(addprefix bench-,$(BENCHES)) blocks \
+	noise-groups
 
 setup:
 	python3 -m pip install --quiet -r requirements.txt
@@ -43,3 +44,34 @@ blocks:
 	  grep " = " build/blocks/$$(basename $$deck .sp).log | grep -v "^Doing" || true; \
 	done
 	@rm -f .spiceinit
+
+# corner lines of the review decks: MOS, resistor and capacitor corners, temperature, vdd, vdd_core
+corner_typical := mos_tt res_typ cap_typ 27 3.3 1.2
+corner_slow_cold := mos_ss res_wcs cap_wcs -40 2.7 1.08
+corner_fast_hot := mos_ff res_bcs cap_bcs 125 3.6 1.32
+NOISE_DIR := build/noise_groups/$(CORNER)
+
+# output noise by device group at codes 0 and 31, plain ngspice from the project root
+noise-groups:
+	@test -n "$(corner_$(CORNER))" || { echo "unknown corner $(CORNER)"; exit 1; }
+	@mkdir -p $(NOISE_DIR)
+	@rm -f $(NOISE_DIR)/code0.txt $(NOISE_DIR)/code31.txt
+	@set -- $(corner_$(CORNER)); \
+	sed -e "s/^\.lib cornerMOShv\.lib .*/.lib cornerMOShv.lib $$1/" \
+	    -e "s/^\.lib cornerRES\.lib .*/.lib cornerRES.lib $$2/" \
+	    -e "s/^\.lib cornerCAP\.lib .*/.lib cornerCAP.lib $$3/" \
+	    -e "s/^\.temp .*/.temp $$4/" \
+	    -e "s/^\.param vdd=.*/.param vdd=$$5 vdd_core=$$6/" \
+	    -e "s|^set outdir = .*|set outdir = $(NOISE_DIR)|" \
+	    tb/review/noise_groups.sp > $(NOISE_DIR)/noise_groups.sp; \
+	for line in ".lib cornerMOShv.lib $$1" ".lib cornerRES.lib $$2" ".lib cornerCAP.lib $$3" \
+	    ".temp $$4" ".param vdd=$$5 vdd_core=$$6" "set outdir = $(NOISE_DIR)"; do \
+	  grep -qxF "$$line" $(NOISE_DIR)/noise_groups.sp || { echo "deck lacks: $$line"; exit 1; }; \
+	done
+	@cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit .spiceinit
+	@echo "== $(NOISE_DIR)/noise_groups.sp"; \
+	PDK=ihp-sg13g2 ngspice -b $(NOISE_DIR)/noise_groups.sp > $(NOISE_DIR)/ngspice.log 2>&1; \
+	status=$$?; rm -f .spiceinit; \
+	test $$status -eq 0 || { tail -20 $(NOISE_DIR)/ngspice.log; exit 1; }
+	python3 -m touvra.review.noise_groups $(NOISE_DIR)/code0.txt $(NOISE_DIR)/code31.txt \
+	  --deck $(NOISE_DIR)/noise_groups.sp

@@ -122,6 +122,10 @@ make test     # measurement code tests
 
 Other targets: `make bench-NAME CORNER=slow_cold` runs one bench, `make signoff` runs the whole
 sign-off, `make blocks` runs the block-level decks under `tb/blocks/` with plain ngspice.
+`make noise-groups CORNER=fast_hot` runs `tb/review/noise_groups.sp` with plain ngspice and prints
+the output noise at codes 0 and 31 by device group, with the share of each group and of its flicker
+noise (`python3 -m touvra.review.noise_groups`). It fails when the groups do not add up to ngspice's
+total within 2 %.
 
 ## Documents
 
