@@ -1,4 +1,4 @@
-.subckt bias pd pdb vbp vbpc vbn vbnc vcm vbase vspan vdd vss
+.subckt bias pd pdb t3 t3b t4 t4b vbp vbpc vbn vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vbpt vbns vcm vbase vspan vdd vss
 
 * beta multiplier
 xgen_pa gen_a_cas gen_p vdd vdd sg13_hv_pmos w=4u l=2u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u ; unit source, 1:1 mirror
@@ -46,6 +46,111 @@ xoff_gnc gen_nc pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.
 xoff_vbn vbn pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; switch
 xoff_vbnc vbnc pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; switch
 
+* span decode
+* an enable and its complement each come from one gate, so neither lags the other
+xdec1_pa dec1_x t3 vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u ; static nor3 of t3, t4, pd
+xdec1_pb dec1_y t4 dec1_x vdd sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xdec1_pc en1 pd dec1_y vdd sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xdec1_na en1 t3 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xdec1_nb en1 t4 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xdec1_nc en1 pd vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xdec1b_pa en1b t3b vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u ; nand3 of the complements
+xdec1b_pb en1b t4b vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xdec1b_pc en1b pdb vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xdec1b_na en1b t3b dec1b_x vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xdec1b_nb dec1b_x t4b dec1b_y vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xdec1b_nc dec1b_y pdb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xdec2_pa dec2_x t4 vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u ; nor2 of t4, pd
+xdec2_pb en2 pd dec2_x vdd sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xdec2_na en2 t4 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xdec2_nb en2 pd vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xdec2b_pa en2b t4b vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u ; nand2 of the complements
+xdec2b_pb en2b pdb vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xdec2b_na en2b t4b dec2b_x vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xdec2b_nb dec2b_x pdb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xdec3_pa dec3_x t3 vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u ; aoi21, low when t3 and t4 or pd
+xdec3_pb dec3_x t4 vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xdec3_pc en3 pd dec3_x vdd sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xdec3_na en3 t3 dec3_y vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xdec3_nb dec3_y t4 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xdec3_nc en3 pd vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xdec3b_pa dec3b_x t3b vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u ; oai21 of the complements
+xdec3b_pb en3b t4b dec3b_x vdd sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xdec3b_pc en3b pdb vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xdec3b_na en3b t3b dec3b_y vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xdec3b_nb en3b t4b dec3b_y vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xdec3b_nc dec3b_y pdb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+
+* cascode gate of the switched copies
+* the copies' pmos cascodes kick their gate line by about 10 mv when a copy switches, so they
+* read vbpc through a 1 us low-pass that holds the kick off the shared line
+xiso_r vbpc vbpc_iso vss rhigh w=0.5u l=735u b=0 ; 2 mohm, gate current only
+xiso_c vbpc_iso vdd cap_cmim w=26u l=26u ; 1 pf
+
+* switched cascode lines, group 1
+* each line is its own copy of the distribution branch, so a switch moves no shared line. the
+* vbpc copy sinks through the vbnc copy's gates and therefore stops whenever that line is off
+xnc1_src nc1_cas vbp vdd vdd sg13_hv_pmos w=12u l=2u ng=3 ad=3.48p as=3.48p pd=25.74u ps=25.74u ; three units, so the vbpc copy can start early
+xnc1_srcc nc1_feed vbpc_iso nc1_cas vdd sg13_hv_pmos w=12u l=1u ng=3 ad=3.48p as=3.48p pd=25.74u ps=25.74u
+xnc1_on vbnc1 en1b nc1_feed vdd sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u ; switch
+xnc1_r1 vbnc1 nc1_gate vss rhigh w=0.5u l=147u b=0 ; as in the distribution, one per unit
+xnc1_r2 vbnc1 nc1_gate vss rhigh w=0.5u l=147u b=0
+xnc1_r3 vbnc1 nc1_gate vss rhigh w=0.5u l=147u b=0
+xnc1_c nc1_gate vbnc1 nc1_foot vss sg13_hv_nmos w=3u l=1u ng=3 ad=0.87p as=0.87p pd=7.74u ps=7.74u
+xnc1_s nc1_foot nc1_gate vss vss sg13_hv_nmos w=3u l=2u ng=3 ad=0.87p as=0.87p pd=7.74u ps=7.74u
+xnc1_off vbnc1 en1b vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; switch
+xpc1_src pc1_cas pc1_gate vdd vdd sg13_hv_pmos w=16u l=2u ng=4 ad=4.64p as=4.64p pd=34.32u ps=34.32u ; 4 units settle the 670 um gate load within 5 us at slow_cold
+xpc1_srcc pc1_gate vbpc1 pc1_cas vdd sg13_hv_pmos w=16u l=1u ng=4 ad=4.64p as=4.64p pd=34.32u ps=34.32u
+xpc1_r pc1_gate vbpc1 vss rhigh w=0.5u l=38.6u b=0 ; as in the distribution, per unit
+xpc1_sinkc vbpc1 vbnc1 pc1_foot vss sg13_hv_nmos w=4u l=1u ng=4 ad=1.16p as=1.16p pd=10.32u ps=10.32u
+xpc1_sink pc1_foot nc1_gate vss vss sg13_hv_nmos w=4u l=2u ng=4 ad=1.16p as=1.16p pd=10.32u ps=10.32u ; mirrors the vbnc copy 4:3
+xpc1_off vbpc1 en1 vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u ; switch
+
+* switched cascode lines, group 2
+xnc2_src nc2_cas vbp vdd vdd sg13_hv_pmos w=8u l=2u ng=2 ad=2.32p as=2.32p pd=17.16u ps=17.16u ; two units, so the vbpc copy can start early
+xnc2_srcc nc2_feed vbpc_iso nc2_cas vdd sg13_hv_pmos w=8u l=1u ng=2 ad=2.32p as=2.32p pd=17.16u ps=17.16u
+xnc2_on vbnc2 en2b nc2_feed vdd sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u ; switch
+xnc2_r1 vbnc2 nc2_gate vss rhigh w=0.5u l=147u b=0 ; as in the distribution, one per unit
+xnc2_r2 vbnc2 nc2_gate vss rhigh w=0.5u l=147u b=0
+xnc2_c nc2_gate vbnc2 nc2_foot vss sg13_hv_nmos w=2u l=1u ng=2 ad=0.58p as=0.58p pd=5.16u ps=5.16u
+xnc2_s nc2_foot nc2_gate vss vss sg13_hv_nmos w=2u l=2u ng=2 ad=0.58p as=0.58p pd=5.16u ps=5.16u
+xnc2_off vbnc2 en2b vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; switch
+xpc2_src pc2_cas pc2_gate vdd vdd sg13_hv_pmos w=12u l=2u ng=3 ad=3.48p as=3.48p pd=25.74u ps=25.74u ; 3 units settle the 380 um gate load within 5 us at slow_cold
+xpc2_srcc pc2_gate vbpc2 pc2_cas vdd sg13_hv_pmos w=12u l=1u ng=3 ad=3.48p as=3.48p pd=25.74u ps=25.74u
+xpc2_r pc2_gate vbpc2 vss rhigh w=0.5u l=51.47u b=0 ; as in the distribution, per unit
+xpc2_sinkc vbpc2 vbnc2 pc2_foot vss sg13_hv_nmos w=3u l=1u ng=3 ad=0.87p as=0.87p pd=7.74u ps=7.74u
+xpc2_sink pc2_foot nc2_gate vss vss sg13_hv_nmos w=3u l=2u ng=3 ad=0.87p as=0.87p pd=7.74u ps=7.74u ; mirrors the vbnc copy 3:2
+xpc2_off vbpc2 en2 vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u ; switch
+
+* switched cascode lines, group 3
+xnc3_src nc3_cas vbp vdd vdd sg13_hv_pmos w=4u l=2u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u ; unit
+xnc3_srcc nc3_feed vbpc_iso nc3_cas vdd sg13_hv_pmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+xnc3_on vbnc3 en3b nc3_feed vdd sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u ; switch
+xnc3_r1 vbnc3 nc3_gate vss rhigh w=0.5u l=147u b=0 ; as in the distribution, one per unit
+xnc3_c nc3_gate vbnc3 nc3_foot vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xnc3_s nc3_foot nc3_gate vss vss sg13_hv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xnc3_off vbnc3 en3b vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; switch
+xpc3_src pc3_cas pc3_gate vdd vdd sg13_hv_pmos w=8u l=2u ng=2 ad=2.32p as=2.32p pd=17.16u ps=17.16u ; 2 units settle the 210 um gate load within 5 us at slow_cold
+xpc3_srcc pc3_gate vbpc3 pc3_cas vdd sg13_hv_pmos w=8u l=1u ng=2 ad=2.32p as=2.32p pd=17.16u ps=17.16u
+xpc3_r pc3_gate vbpc3 vss rhigh w=0.5u l=77.2u b=0 ; as in the distribution, per unit
+xpc3_sinkc vbpc3 vbnc3 pc3_foot vss sg13_hv_nmos w=2u l=1u ng=2 ad=0.58p as=0.58p pd=5.16u ps=5.16u
+xpc3_sink pc3_foot nc3_gate vss vss sg13_hv_nmos w=2u l=2u ng=2 ad=0.58p as=0.58p pd=5.16u ps=5.16u ; mirrors the vbnc copy 2:1
+xpc3_off vbpc3 en3 vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u ; switch
+
+* degenerated tail line, one diode unit of the tail's geometry
+xpt_dio vbpt vbpt pt_src vdd sg13_hv_pmos w=8u l=2u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u ; tail unit
+xpt_r pt_src vdd vss rppd w=1u l=570u b=0 ; tail unit, 0.3 v at 2 ua
+xpt_sinkc vbpt vbnc pt_foot vss sg13_hv_nmos w=2u l=1u ng=2 ad=0.58p as=0.58p pd=5.16u ps=5.16u ; two unit cascodes
+xpt_sink pt_foot vbn vss vss sg13_hv_nmos w=2u l=2u ng=2 ad=0.58p as=0.58p pd=5.16u ps=5.16u ; two units
+xpt_off vbpt pdb vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; switch
+
+* degenerated sink line, one diode unit of the sink's geometry
+xns_src ns_cas vbp vdd vdd sg13_hv_pmos w=8u l=2u ng=2 ad=2.32p as=2.32p pd=17.16u ps=17.16u ; two units
+xns_srcc vbns vbpc ns_cas vdd sg13_hv_pmos w=8u l=1u ng=2 ad=2.32p as=2.32p pd=17.16u ps=17.16u ; two unit cascodes
+xns_dio vbns vbns ns_src vss sg13_hv_nmos w=2u l=2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u ; sink unit
+xns_r ns_src vss vss rppd w=1u l=475u b=0 ; sink unit, 0.25 v at 2 ua
+xns_off vbns pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; switch
+
 * common-mode reference
 * the rppd drop follows v_ov,b and rises where the diode's v_gs falls, so vcm stays near 0.9 v
 * over the corners
@@ -54,22 +159,65 @@ xref_cm_pc vcm_ref vbpc ref_cm_cas vdd sg13_hv_pmos w=4u l=1u ng=1 ad=1.16p as=1
 xref_cm_r vcm_ref vcm_diode vss rppd w=0.5u l=356u b=0 ; 0.9 v at typical
 xref_cm_n vcm_diode vcm_diode vss vss sg13_hv_nmos w=2u l=2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u ; level shift
 
+* reference filter
+* the generator's flicker noise reaches out one to one through vcm, so the buffer reads the
+* reference through a 0.6 ms low-pass. for the first microseconds after release the filter is
+* shorted and a sixteen-fold copy of the reference branch drives it, because the reference alone
+* would take tens of microseconds to charge the 20 pf and vcm must settle within 15 us
+xcm_filter vcm_ref vcm_quiet vss rhigh w=0.5u l=9200u b=0 ; 30 mohm
+xcm_hold vcm_quiet vss cap_cmim w=115.5u l=115.5u ; 20 pf
+xcm_bypass vcm_ref bypass vcm_quiet vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; small, so its charge barely moves the held level
+xboost_p boost_cas vbp vdd vdd sg13_hv_pmos w=64u l=2u ng=16 ad=18.56p as=18.56p pd=137.3u ps=137.3u ; 16 units
+xboost_pc boost_feed vbpc boost_cas vdd sg13_hv_pmos w=64u l=1u ng=16 ad=18.56p as=18.56p pd=137.3u ps=137.3u ; 16 unit cascodes
+xboost_on boost_ref wake2 boost_feed vdd sg13_hv_pmos w=4u l=0.4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u ; switch, on while the filter is shorted
+xboost_r1 boost_ref boost_diode vss rppd w=0.5u l=356u b=0 ; one copy of xref_cm_r per unit, heads included
+xboost_r2 boost_ref boost_diode vss rppd w=0.5u l=356u b=0
+xboost_r3 boost_ref boost_diode vss rppd w=0.5u l=356u b=0
+xboost_r4 boost_ref boost_diode vss rppd w=0.5u l=356u b=0
+xboost_r5 boost_ref boost_diode vss rppd w=0.5u l=356u b=0
+xboost_r6 boost_ref boost_diode vss rppd w=0.5u l=356u b=0
+xboost_r7 boost_ref boost_diode vss rppd w=0.5u l=356u b=0
+xboost_r8 boost_ref boost_diode vss rppd w=0.5u l=356u b=0
+xboost_r9 boost_ref boost_diode vss rppd w=0.5u l=356u b=0
+xboost_r10 boost_ref boost_diode vss rppd w=0.5u l=356u b=0
+xboost_r11 boost_ref boost_diode vss rppd w=0.5u l=356u b=0
+xboost_r12 boost_ref boost_diode vss rppd w=0.5u l=356u b=0
+xboost_r13 boost_ref boost_diode vss rppd w=0.5u l=356u b=0
+xboost_r14 boost_ref boost_diode vss rppd w=0.5u l=356u b=0
+xboost_r15 boost_ref boost_diode vss rppd w=0.5u l=356u b=0
+xboost_r16 boost_ref boost_diode vss rppd w=0.5u l=356u b=0
+xboost_n boost_diode boost_diode vss vss sg13_hv_nmos w=32u l=2u ng=16 ad=9.28p as=9.28p pd=73.28u ps=73.28u ; 16 copies of xref_cm_n
+xboost_out boost_ref bypass vcm_ref vss sg13_hv_nmos w=2u l=0.5u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u ; switch
+
+* bypass timer
+* the ramp starts only when vbp conducts, so the bypass ends a fixed charge time after the
+* generator starts
+xwake_src wake_ramp vbp vdd vdd sg13_hv_pmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; a quarter unit
+xwake_cap wake_ramp vss cap_cmim w=26u l=26u ; 1 pf, about 6 us at typical
+xwake_reset wake_ramp pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; switch
+xwake_n1 wake1 wake_ramp vss vss sg13_hv_nmos w=0.5u l=4u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u ; long, limits the crowbar current on the slow ramp
+xwake_p1 wake1 wake_ramp vdd vdd sg13_hv_pmos w=0.5u l=4u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u ; long, as xwake_n1
+xwake_n2 wake2 wake1 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xwake_p2 wake2 wake1 vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xwake_n3 bypass wake2 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xwake_p3 bypass wake2 vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+
 * string references
-* base_ref is v_com of the load at its own current density plus the threshold of m_t at low
-* density, and span_ref adds 2 i r_s, which follows v_ov,b
+* base_ref is v_com of the load at its own current density plus the threshold of m_t,
+* and span_ref adds 2 i r_s, which follows v_ov,b
 xref_str_p ref_str_cas vbp vdd vdd sg13_hv_pmos w=8u l=2u ng=2 ad=2.32p as=2.32p pd=17.16u ps=17.16u ; two units
 xref_str_pc span_ref vbpc ref_str_cas vdd sg13_hv_pmos w=8u l=1u ng=2 ad=2.32p as=2.32p pd=17.16u ps=17.16u ; two unit cascodes
-xref_span span_ref base_ref vss rppd w=0.5u l=653u b=0 ; 0.66 v span at typical
-xref_mt base_ref base_ref com_ref vss sg13_hv_nmos w=8u l=2.2u ng=8 ad=2.32p as=2.32p pd=20.64u ps=20.64u ; eight m_t fingers at 0.25 ua each
-xref_m1 com_ref com_ref vss vss sg13_hv_nmos w=9.6u l=2u ng=2 ad=2.784p as=2.784p pd=20.36u ps=20.36u ; m1 density, 24u at 5 ua
+xref_span span_ref base_ref vss rppd w=0.5u l=613u b=0 ; 0.62 v span at typical
+xref_mt base_ref base_ref com_ref vss sg13_hv_nmos w=45u l=2.5u ng=45 ad=13.05p as=13.05p pd=116.1u ps=116.1u ; 45 m_t fingers, where v_gs meets the threshold at every corner
+xref_m1 com_ref com_ref vss vss sg13_hv_nmos w=9.6u l=2u ng=2 ad=2.784p as=2.784p pd=20.36u ps=20.36u ; the load's m1 at its 2 ua
 
 * vcm buffer
 xcm_tail cm_tail_cas vbp vdd vdd sg13_hv_pmos w=8u l=2u ng=2 ad=2.32p as=2.32p pd=17.16u ps=17.16u ; two units
 xcm_tailc cm_tail vbpc cm_tail_cas vdd sg13_hv_pmos w=8u l=1u ng=2 ad=2.32p as=2.32p pd=17.16u ps=17.16u ; two unit cascodes
-xcm_in_sense cm_mirror cm_sense cm_tail cm_tail sg13_hv_pmos w=4u l=2u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u ; own well, input near 0.9 v
-xcm_in_ref cm_stage1 vcm_ref cm_tail cm_tail sg13_hv_pmos w=4u l=2u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u ; own well, input near 0.9 v
-xcm_mirror_in cm_mirror cm_mirror vss vss sg13_hv_nmos w=2u l=2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u ; load
-xcm_mirror_out cm_stage1 cm_mirror vss vss sg13_hv_nmos w=2u l=2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u ; load
+xcm_in_sense cm_mirror cm_sense cm_tail cm_tail sg13_hv_pmos w=16u l=4u ng=2 ad=4.64p as=4.64p pd=33.16u ps=33.16u ; own well, large for flicker
+xcm_in_ref cm_stage1 vcm_quiet cm_tail cm_tail sg13_hv_pmos w=16u l=4u ng=2 ad=4.64p as=4.64p pd=33.16u ps=33.16u ; own well, large for flicker
+xcm_mirror_in cm_mirror cm_mirror vss vss sg13_hv_nmos w=2u l=8u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u ; long, low gm and large area for flicker
+xcm_mirror_out cm_stage1 cm_mirror vss vss sg13_hv_nmos w=2u l=8u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u ; as xcm_mirror_in
 xcm_src cm_out_cas vbp vdd vdd sg13_hv_pmos w=64u l=2u ng=16 ad=18.56p as=18.56p pd=137.28u ps=137.28u ; 16 units, sources 10 ua at slow_cold
 xcm_srcc vcm vbpc cm_out_cas vdd sg13_hv_pmos w=64u l=1u ng=16 ad=18.56p as=18.56p pd=137.28u ps=137.28u ; 16 unit cascodes
 xcm_sink vcm cm_stage1 vss vss sg13_hv_nmos w=42u l=2u ng=5 ad=12.18p as=12.18p pd=86.9u ps=86.9u ; mirror density at 21 ua
@@ -86,8 +234,8 @@ xbase_in_ref base_stage1 base_ref base_tail vss sg13_hv_nmos w=1u l=4u ng=1 ad=0
 xbase_mirror_in base_mirror base_mirror vdd vdd sg13_hv_pmos w=4u l=2u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u ; unit
 xbase_mirror_out base_stage1 base_mirror vdd vdd sg13_hv_pmos w=4u l=2u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u ; unit
 xbase_src vbase base_stage1 vdd vdd sg13_hv_pmos w=8u l=2u ng=2 ad=2.32p as=2.32p pd=17.16u ps=17.16u ; mirror density at 2 ua
-xbase_sinkc vbase vbnc base_sink_cas vss sg13_hv_nmos w=4u l=1u ng=4 ad=1.16p as=1.16p pd=10.32u ps=10.32u ; four unit cascodes
-xbase_sink base_sink_cas vbn vss vss sg13_hv_nmos w=4u l=2u ng=4 ad=1.16p as=1.16p pd=10.32u ps=10.32u ; four units, above the string current
+xbase_sinkc vbase vbnc base_sink_cas vss sg13_hv_nmos w=5u l=1u ng=5 ad=1.45p as=1.45p pd=12.9u ps=12.9u ; five unit cascodes
+xbase_sink base_sink_cas vbn vss vss sg13_hv_nmos w=5u l=2u ng=5 ad=1.45p as=1.45p pd=12.9u ps=12.9u ; five units, above the string current at fast_hot with room for the source
 xbase_rz base_stage1 base_comp vss rppd w=0.5u l=57.7u b=0 ; 30 kohm zero
 xbase_cc base_comp vbase cap_cmim w=44.7u l=44.7u ; 3 pf miller
 xbase_off_stage1 base_stage1 pdb vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; switch

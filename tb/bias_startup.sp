@@ -12,13 +12,22 @@ vpd pd_drive 0 pwl(0 0 {pd_on} 0 {pd_on+20n} {vdd} {pd_off} {vdd} {pd_off+20n} 0
 vpdb pdb_drive 0 pwl(0 0 {ramp} {vdd} {pd_on} {vdd} {pd_on+20n} 0 {pd_off} 0 {pd_off+20n} {vdd})
 rpd pd_drive pd 10k
 rpdb pdb_drive pdb 10k
-xbias pd pdb vbp vbpc vbn vbnc vcm vbase vspan vdd 0 bias
+xbias pd pdb 0 vdd 0 vdd vbp vbpc vbn vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vbpt vbns vcm vbase vspan vdd 0
++ bias
 
 * gates of the macro's mirrors on each line
 xgates_vbp vdd vbp vdd vdd sg13_hv_pmos w=800u l=2u ng=200 ad=232p as=232p pd=1716u ps=1716u
 xgates_vbpc vdd vbpc vdd vdd sg13_hv_pmos w=600u l=1u ng=150 ad=174p as=174p pd=1287u ps=1287u
 xgates_vbn 0 vbn 0 0 sg13_hv_nmos w=80u l=2u ng=80 ad=23.2p as=23.2p pd=206.4u ps=206.4u
 xgates_vbnc 0 vbnc 0 0 sg13_hv_nmos w=60u l=1u ng=60 ad=17.4p as=17.4p pd=154.8u ps=154.8u
+xgates_vbnc1 0 vbnc1 0 0 sg13_hv_nmos w=340u l=1u ng=68 ad=98.6p as=98.6p pd=719.4u ps=719.4u
+xgates_vbnc2 0 vbnc2 0 0 sg13_hv_nmos w=190u l=1u ng=38 ad=55.1p as=55.1p pd=402u ps=402u
+xgates_vbnc3 0 vbnc3 0 0 sg13_hv_nmos w=110u l=1u ng=22 ad=31.9p as=31.9p pd=232.8u ps=232.8u
+xgates_vbpc1 vdd vbpc1 vdd vdd sg13_hv_pmos w=670u l=1u ng=134 ad=194.3p as=194.3p pd=1417.7u ps=1417.7u
+xgates_vbpc2 vdd vbpc2 vdd vdd sg13_hv_pmos w=380u l=1u ng=76 ad=110.2p as=110.2p pd=804.1u ps=804.1u
+xgates_vbpc3 vdd vbpc3 vdd vdd sg13_hv_pmos w=210u l=1u ng=42 ad=60.9p as=60.9p pd=444.4u ps=444.4u
+xgates_vbpt vdd vbpt vdd vdd sg13_hv_pmos w=480u l=2u ng=60 ad=139.2p as=139.2p pd=994.8u ps=994.8u
+xgates_vbns 0 vbns 0 0 sg13_hv_nmos w=96u l=2u ng=48 ad=27.84p as=27.84p pd=219.8u ps=219.8u
 
 * tune string and vcm pin
 xstring_top vspan string_mid 0 rhigh w=0.5u l=34.7u b=0
