@@ -207,9 +207,9 @@ xwake_p3 bypass wake2 vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.58p as=0.58p pd
 * and span_ref adds 2 i r_s, which follows v_ov,b
 xref_str_p ref_str_cas vbp vdd vdd sg13_hv_pmos w=8u l=2u ng=2 ad=2.32p as=2.32p pd=17.16u ps=17.16u ; two units
 xref_str_pc span_ref vbpc ref_str_cas vdd sg13_hv_pmos w=8u l=1u ng=2 ad=2.32p as=2.32p pd=17.16u ps=17.16u ; two unit cascodes
-xref_span span_ref base_ref vss rppd w=0.5u l=613u b=0 ; 0.62 v span at typical
-xref_mt base_ref base_ref com_ref vss sg13_hv_nmos w=45u l=2.5u ng=45 ad=13.05p as=13.05p pd=116.1u ps=116.1u ; 45 m_t fingers, where v_gs meets the threshold at every corner
-xref_m1 com_ref com_ref vss vss sg13_hv_nmos w=9.6u l=2u ng=2 ad=2.784p as=2.784p pd=20.36u ps=20.36u ; the load's m1 at its 2 ua
+xref_span span_ref base_ref vss rppd w=0.5u l=797u b=0 ; 0.81 v span at typical
+xref_mt base_ref base_ref com_ref vss sg13_hv_nmos w=54.75u l=3u ng=73 ad=15.9p as=15.9p pd=167.9u ps=167.9u ; 73 m_t fingers, where v_gs meets the threshold at every corner
+xref_m1 com_ref com_ref vss vss sg13_hv_nmos w=14.4u l=3u ng=4 ad=4.18p as=4.18p pd=31.2u ps=31.2u ; two of the load's m1 at twice its 1 ua
 
 * vcm buffer
 xcm_tail cm_tail_cas vbp vdd vdd sg13_hv_pmos w=8u l=2u ng=2 ad=2.32p as=2.32p pd=17.16u ps=17.16u ; two units

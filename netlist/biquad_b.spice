@@ -1,4 +1,4 @@
-.subckt biquad_b n2p n2n n4p n4n n5p n5n vtune vtune2 vbp vbpc vbn vbnc vcm vdd vss
+.subckt biquad_b n2p n2n n4p n4n n5p n5n vtune vbpt vbns vbpc vbpc1 vbpc2 vbpc3 vbn vbnc vbnc1 vbnc2 vbnc3 vcm vdd vss
 
 * node n2
 xc2a n2p n2n cap_cmim w=57.7u l=57.7u
@@ -15,14 +15,14 @@ xg3n n3n vss cap_cmim w=18.3u l=18.3u
 xcm3 n3p n3n vcm vbn vdd vss cm_reg
 
 * t2 reads n2
-xt2 n2p n2n d2p d2n vtune vtune2 vbp vbpc vdd vss gm_in
-xt2d d2p d2n n2n n2p vbpc vbnc vdd vss gm_out k=17.75 ; damping 7.276, crossed
-xt2i d2p d2n n3p n3n vbpc vbnc vdd vss gm_out k=5.05 ; 2.068 into n3
-xt2a d2p d2n n4p n4n vbpc vbnc vdd vss gm_out k=12.30 ; 5.042 into n4
-xt2f d2p d2n n5n n5p vbpc vbnc vdd vss gm_out k=23.45 ; s and s^2 feedforward -9.609, crossed
+xt2 n2p n2n d2p d2n vtune vbpt vbns vdd vss gm_in cd=0.32p
+xt2d d2p d2n n2n n2p vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd vss gm_out k=17.75 ; damping 7.276, crossed
+xt2i d2p d2n n3p n3n vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd vss gm_out k=5.05 ; 2.068 into n3
+xt2a d2p d2n n4p n4n vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd vss gm_out k=12.30 ; 5.042 into n4
+xt2f d2p d2n n5n n5p vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd vss gm_out k=23.45 ; s and s^2 feedforward -9.609, crossed
 
 * t3 reads n3
-xt3 n3p n3n d3p d3n vtune vtune2 vbp vbpc vdd vss gm_in
-xt3b d3p d3n n2n n2p vbpc vbnc vdd vss gm_out k=20.39 ; -8.357 into n2, crossed
-xt3f d3p d3n n5n n5p vbpc vbnc vdd vss gm_out k=21.15 ; s^2 feedforward -8.667, crossed
+xt3 n3p n3n d3p d3n vtune vbpt vbns vdd vss gm_in cd=0.25p
+xt3b d3p d3n n2n n2p vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd vss gm_out k=20.39 ; -8.357 into n2, crossed
+xt3f d3p d3n n5n n5p vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd vss gm_out k=21.15 ; s^2 feedforward -8.667, crossed
 .ends biquad_b

@@ -1,23 +1,48 @@
-.subckt gm_in inp inn dp dn vtune vtune2 vbp vbpc vdd vss
+.subckt gm_in inp inn dp dn vtune vbpt vbns vdd vss cd=0.2p
 
-* tails, 5 uA a side
-xtaila ta vbp vdd vdd sg13_hv_pmos w=20u l=2u ng=5 ad=5.8p as=5.8p pd=40.6u ps=40.6u ; five pmos units
-xtailb tb vbp vdd vdd sg13_hv_pmos w=20u l=2u ng=5 ad=5.8p as=5.8p pd=40.6u ps=40.6u ; five pmos units
-xcasa sa vbpc ta vdd sg13_hv_pmos w=20u l=1u ng=5 ad=5.8p as=5.8p pd=40.6u ps=40.6u ; keeps the tail out of triode at 2.7 V
-xcasb sb vbpc tb vdd sg13_hv_pmos w=20u l=1u ng=5 ad=5.8p as=5.8p pd=40.6u ps=40.6u
+* degenerated tails, 5 uA a side
+* five half units of the vbpt reference, each half the width at twice the resistance, each with
+* its own resistor so the line's ratio holds exactly
+xtaila sa vbpt pta vdd sg13_hv_pmos w=20u l=2u ng=5 ad=5.8p as=5.8p pd=41u ps=41u ; 0.3 v of degeneration keeps its noise near 4kT/R_s
+xrta1 vdd pta vdd rppd w=1u l=1140u b=0
+xrta2 vdd pta vdd rppd w=1u l=1140u b=0
+xrta3 vdd pta vdd rppd w=1u l=1140u b=0
+xrta4 vdd pta vdd rppd w=1u l=1140u b=0
+xrta5 vdd pta vdd rppd w=1u l=1140u b=0
+xtailb sb vbpt ptb vdd sg13_hv_pmos w=20u l=2u ng=5 ad=5.8p as=5.8p pd=41u ps=41u
+xrtb1 vdd ptb vdd rppd w=1u l=1140u b=0
+xrtb2 vdd ptb vdd rppd w=1u l=1140u b=0
+xrtb3 vdd ptb vdd rppd w=1u l=1140u b=0
+xrtb4 vdd ptb vdd rppd w=1u l=1140u b=0
+xrtb5 vdd ptb vdd rppd w=1u l=1140u b=0
 
 * degenerated input pair
-xm3a dp inp sa sa sg13_hv_pmos w=20u l=1u ng=2 ad=5.8p as=5.8p pd=40.6u ps=40.6u ; 1/gm3 near 14 kohm, a tenth of r_d'
-xm3b dn inn sb sb sg13_hv_pmos w=20u l=1u ng=2 ad=5.8p as=5.8p pd=40.6u ps=40.6u
-xrd sa sb vss rppd w=0.5u l=520u b=0 ; r_d 270 kohm, so r_d' = r_d/2 + 1/gm3 = 150 kohm
+xm3a dp inp sa sa sg13_hv_pmos w=20u l=1u ng=2 ad=5.8p as=5.8p pd=41u ps=41u ; 1/gm3 near 16 kohm, a tenth of r_d'
+xm3b dn inn sb sb sg13_hv_pmos w=20u l=1u ng=2 ad=5.8p as=5.8p pd=41u ps=41u
+xrd sa sb vss rppd w=0.5u l=524u b=0 ; r_d 272 kohm, so r_d' = r_d/2 + 1/gm3 = 152 kohm
+
+* phase lead across r_d
+* its zero cancels the pole of r_eff with the gate load of the output copies, which by itself
+* puts the step at the lowest tap of every span 10 % off its shape. cd follows the sum of the
+* transconductor's output weights
+xcda sa sb cap_cmim w={sqrt(cd/3e-3)} l={sqrt(cd/3e-3)}
+xcdb sb sa cap_cmim w={sqrt(cd/3e-3)} l={sqrt(cd/3e-3)}
 
 * differential active load
-xm1a dp vcom vss vss sg13_hv_nmos w=24u l=2u ng=4 ad=7p as=7p pd=49u ps=49u ; 5 uA near 0.12 V overdrive sets the m2 density
-xm1b dn vcom vss vss sg13_hv_nmos w=24u l=2u ng=4 ad=7p as=7p pd=49u ps=49u
-xra dp vcom vss rppd w=0.5u l=1180u b=0 ; 600 kohm, 16 times the largest r_eff
+xm1a dp vcom vss vss sg13_hv_nmos w=7.2u l=3u ng=2 ad=2.09p as=2.09p pd=15.6u ps=15.6u ; 1 uA for the common-mode path, at the density of the m2 copies
+xm1b dn vcom vss vss sg13_hv_nmos w=7.2u l=3u ng=2 ad=2.09p as=2.09p pd=15.6u ps=15.6u
+xra dp vcom vss rppd w=0.5u l=1180u b=0 ; 600 kohm, over 16 times the largest r_eff
 xrb dn vcom vss rppd w=0.5u l=1180u b=0
 
-* triode tuning devices
-xmt dp vtune dn vss sg13_hv_nmos w=1u l=2.2u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u ; long, so each conductance needs more overdrive, about 0.2 v at the lowest tap
-xmt2 dp vtune2 dn vss sg13_hv_nmos w=2.2u l=2.2u ng=1 ad=0.64p as=0.64p pd=5u ps=5u ; upper span, 2.2 times m_t
+* bleed sinks beside m1, 4 uA a side
+* they take most of the pair current, so m1 and its noise shrink while m2 keeps its gm/i
+xsinka dp vbns pna vss sg13_hv_nmos w=4u l=2u ng=2 ad=1.16p as=1.16p pd=9.2u ps=9.2u ; two units of the vbns reference
+xrsa1 pna vss vss rppd w=1u l=475u b=0
+xrsa2 pna vss vss rppd w=1u l=475u b=0
+xsinkb dn vbns pnb vss sg13_hv_nmos w=4u l=2u ng=2 ad=1.16p as=1.16p pd=9.2u ps=9.2u
+xrsb1 pnb vss vss rppd w=1u l=475u b=0
+xrsb2 pnb vss vss rppd w=1u l=475u b=0
+
+* triode tuning device
+xmt dp vtune dn vss sg13_hv_nmos w=0.75u l=3u ng=1 ad=0.22p as=0.22p pd=2.1u ps=2.1u ; narrow and long, so the lowest tap has near 0.45 v of overdrive
 .ends gm_in

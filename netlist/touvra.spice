@@ -9,11 +9,11 @@ xlt3 TUNE3 t3 t3b VDDD VDDA VSS level_shift
 xlt4 TUNE4 t4 t4b VDDD VDDA VSS level_shift
 
 * references and tuning
-xbias pdh pdhb vbp vbpc vbn vbnc VCM vbase vspan VDDA VSS bias
-xdac t0 t0b t1 t1b t2 t2b t3 t3b t4 t4b pdh pdhb vbase vspan vtune vtune2 VDDA VSS tune_dac
+xbias pdh pdhb t3 t3b t4 t4b vbp vbpc vbn vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vbpt vbns VCM vbase vspan VDDA VSS bias
+xdac t0 t0b t1 t1b t2 t2b pdh pdhb vbase vspan vtune VDDA VSS tune_dac
 
 * filter
-xfilter INP INN n5p n5n vtune vtune2 vbp vbpc vbn vbnc VCM VDDA VSS filter
+xfilter INP INN n5p n5n vtune vbpt vbns vbpc vbpc1 vbpc2 vbpc3 vbn vbnc vbnc1 vbnc2 vbnc3 VCM VDDA VSS filter
 
 * output stage
 xbuf n5p n5n VCM sump sumn OUT vbp VDDA VSS out_buf

@@ -14,7 +14,7 @@ vpd pd_drive 0 0
 vpdb pdb_drive 0 {vdd}
 rpd pd_drive pd 10k
 rpdb pdb_drive pdb 10k
-xbias pd pdb vbp vbpc vbn vbnc vcm vbase vspan vdd 0 bias
+xbias pd pdb 0 pdb 0 pdb vbp vbpc vbn vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vbpt vbns vcm vbase vspan vdd 0 bias
 
 * tune string and tune-line gates
 xstring_top vspan string_mid 0 rhigh w=0.5u l=34.7u b=0

@@ -20,13 +20,13 @@ vdda vdd 0 {vdd}
 vpd pd 0 0
 vpdb pdb 0 {vdd}
 vhi hi 0 {vdd}
-xbias pd pdb vbp vbpc vbn vbnc vcm vbase vspan vdd 0 bias
-xdac 0 hi 0 hi 0 hi 0 hi hi 0 pd pdb vbase vspan vtune vtune2 vdd 0 tune_dac
+xbias pd pdb 0 hi hi 0 vbp vbpc vbn vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vbpt vbns vcm vbase vspan vdd 0 bias
+xdac 0 hi 0 hi 0 hi pd pdb vbase vspan vtune vdd 0 tune_dac
 cvcm vcm 0 10p
 
 * load drivers for the output pairs, inputs quiet at 0.9 V
 vq q 0 0.9
-xdrv q q dp dn vtune vtune2 vbp vbpc vdd 0 gm_in
+xdrv q q dp dn vtune vbpt vbns vdd 0 gm_in
 
 * every node pair carries its capacitors, writers and readers as in the sections. Its cm_reg holds
 * the dc level through a large inductor, which opens the loop at ac. The loop gain is the impedance
@@ -41,9 +41,9 @@ xgn n vss cap_cmim w=18.3u l=18.3u
 
 * n1: t0 and t1 damping write, t1 reads
 xk1 n1p n1n 0 env_caps
-xw10 dp dn n1p n1n vbpc vbnc vdd 0 gm_out k=10.83
-xw11 dp dn n1n n1p vbpc vbnc vdd 0 gm_out k=9.71
-xr1 n1p n1n r1p r1n vtune vtune2 vbp vbpc vdd 0 gm_in
+xw10 dp dn n1p n1n vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd 0 gm_out k=10.83
+xw11 dp dn n1n n1p vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd 0 gm_out k=9.71
+xr1 n1p n1n r1p r1n vtune vbpt vbns vdd 0 gm_in
 l1p n1p c1p 1e9
 l1n n1n c1n 1e9
 ii1p 0 n1p dc 0 ac {inj}
@@ -54,10 +54,10 @@ xcm1 c1p c1n vcm vbn vdd 0 cm_reg
 
 * n2: t1, t2 damping and t3 write, t2 reads
 xk2 n2p n2n 0 env_caps
-xw21 dp dn n2p n2n vbpc vbnc vdd 0 gm_out k=20.39
-xw22 dp dn n2n n2p vbpc vbnc vdd 0 gm_out k=17.75
-xw23 dp dn n2n n2p vbpc vbnc vdd 0 gm_out k=20.39
-xr2 n2p n2n r2p r2n vtune vtune2 vbp vbpc vdd 0 gm_in
+xw21 dp dn n2p n2n vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd 0 gm_out k=20.39
+xw22 dp dn n2n n2p vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd 0 gm_out k=17.75
+xw23 dp dn n2n n2p vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd 0 gm_out k=20.39
+xr2 n2p n2n r2p r2n vtune vbpt vbns vdd 0 gm_in
 l2p n2p c2p 1e9
 l2n n2n c2n 1e9
 ii2p 0 n2p dc 0 ac {inj}
@@ -68,8 +68,8 @@ xcm2 c2p c2n vcm vbn vdd 0 cm_reg
 
 * n3: t2 writes, t3 reads
 xk3 n3p n3n 0 env_caps
-xw32 dp dn n3p n3n vbpc vbnc vdd 0 gm_out k=5.05
-xr3 n3p n3n r3p r3n vtune vtune2 vbp vbpc vdd 0 gm_in
+xw32 dp dn n3p n3n vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd 0 gm_out k=5.05
+xr3 n3p n3n r3p r3n vtune vbpt vbns vdd 0 gm_in
 l3p n3p c3p 1e9
 l3n n3n c3n 1e9
 ii3p 0 n3p dc 0 ac {inj}
@@ -80,9 +80,9 @@ xcm3 c3p c3n vcm vbn vdd 0 cm_reg
 
 * n4: t2 and t5 write, t4 reads
 xk4 n4p n4n 0 env_caps
-xw42 dp dn n4p n4n vbpc vbnc vdd 0 gm_out k=12.30
-xw45 dp dn n4n n4p vbpc vbnc vdd 0 gm_out k=7.37
-xr4 n4p n4n r4p r4n vtune vtune2 vbp vbpc vdd 0 gm_in
+xw42 dp dn n4p n4n vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd 0 gm_out k=12.30
+xw45 dp dn n4n n4p vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd 0 gm_out k=7.37
+xr4 n4p n4n r4p r4n vtune vbpt vbns vdd 0 gm_in
 l4p n4p c4p 1e9
 l4n n4n c4n 1e9
 ii4p 0 n4p dc 0 ac {inj}
@@ -93,12 +93,12 @@ xcm4 c4p c4n vcm vbn vdd 0 cm_reg
 
 * n5: t1, t2, t3, t4 and t5 damping write, t5 and the output stage read
 xk5 n5p n5n 0 env_caps
-xw51 dp dn n5p n5n vbpc vbnc vdd 0 gm_out k=21.14
-xw52 dp dn n5n n5p vbpc vbnc vdd 0 gm_out k=23.45
-xw53 dp dn n5n n5p vbpc vbnc vdd 0 gm_out k=21.15
-xw54 dp dn n5p n5n vbpc vbnc vdd 0 gm_out k=19.76
-xw55 dp dn n5n n5p vbpc vbnc vdd 0 gm_out k=12.56
-xr5 n5p n5n r5p r5n vtune vtune2 vbp vbpc vdd 0 gm_in
+xw51 dp dn n5p n5n vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd 0 gm_out k=21.14
+xw52 dp dn n5n n5p vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd 0 gm_out k=23.45
+xw53 dp dn n5n n5p vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd 0 gm_out k=21.15
+xw54 dp dn n5p n5n vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd 0 gm_out k=19.76
+xw55 dp dn n5n n5p vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd 0 gm_out k=12.56
+xr5 n5p n5n r5p r5n vtune vbpt vbns vdd 0 gm_in
 xbuf n5p n5n vcm sump sumn out vbp vdd 0 out_buf
 xamp sump sumn out vbn pd vdd 0 opamp2
 cadc out 0 2p

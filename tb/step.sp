@@ -1,4 +1,4 @@
-Touvra step response at tune codes 0, 16 and 31
+Touvra step response at the span edges, codes 0, 7, 8, 15, 16, 23, 24 and 31
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -21,8 +21,9 @@ Touvra step response at tune codes 0, 16 and 31
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd_core}
 
-* 50 mV differential step through 1 kohm and 2 pF of pin capacitance, 100 ns edges, late enough
-* for slow modes to settle when ngspice falls back to a transient operating point
+* 50 mV differential step through 1 kohm and 2 pF of pin capacitance, 100 ns edges. The step waits
+* at least 20 us or four estimated peak times, because ngspice often reaches the operating point by
+* its transient fallback and leaves slow modes unsettled
 .param tstep=20u c0=0 c1=0 c2=0 c3=0 c4=0
 vip inps 0 pwl(0 0.9 {tstep} 0.9 {tstep+0.1u} 0.925)
 vin inns 0 pwl(0 0.9 {tstep} 0.9 {tstep+0.1u} 0.875)
@@ -49,29 +50,92 @@ xdut vdda vddd 0 inp inn out vcm pd tune0 tune1 tune2 tune3 tune4 touvra
 cadc out 0 2p
 cvcm vcm 0 10p
 
+* each code's maximum step is a 150th of its estimated peak time at typical, 3.0 us times 1.084 a
+* code, which keeps it under a hundredth of the peak time at fast_hot, because the shape error
+* converges only there
 .control
 set num_threads=1
 save out inp inn
 
 * code 0
-tran 20n 50u 0 100n
+tran 5n 35u 0 20n
 wrdata step_code0.txt v(out) v(inp)-v(inn)
 
-* code 16
-alterparam tstep=40u
-alterparam c4=1
+* code 7
+alterparam tstep=21.1u
+alterparam c0=1
+alterparam c1=1
+alterparam c2=1
+alterparam c3=0
+alterparam c4=0
 reset
-tran 40n 100u 0 200n
-wrdata step_code16.txt v(out) v(inp)-v(inn)
+tran 8.79n 47.5u 0 35.2n
+wrdata step_code7.txt v(out) v(inp)-v(inn)
 
-* code 31
-alterparam tstep=120u
+* code 8
+alterparam tstep=22.9u
+alterparam c0=0
+alterparam c1=0
+alterparam c2=0
+alterparam c3=1
+alterparam c4=0
+reset
+tran 9.53n 51.5u 0 38.1n
+wrdata step_code8.txt v(out) v(inp)-v(inn)
+
+* code 15
+alterparam tstep=40.2u
 alterparam c0=1
 alterparam c1=1
 alterparam c2=1
 alterparam c3=1
+alterparam c4=0
 reset
-tran 100n 230u 0 400n
+tran 16.8n 90.5u 0 67.1n
+wrdata step_code15.txt v(out) v(inp)-v(inn)
+
+* code 16
+alterparam tstep=43.6u
+alterparam c0=0
+alterparam c1=0
+alterparam c2=0
+alterparam c3=0
+alterparam c4=1
+reset
+tran 18.2n 98.1u 0 72.7n
+wrdata step_code16.txt v(out) v(inp)-v(inn)
+
+* code 23
+alterparam tstep=76.7u
+alterparam c0=1
+alterparam c1=1
+alterparam c2=1
+alterparam c3=0
+alterparam c4=1
+reset
+tran 32n 173u 0 128n
+wrdata step_code23.txt v(out) v(inp)-v(inn)
+
+* code 24
+alterparam tstep=83.2u
+alterparam c0=0
+alterparam c1=0
+alterparam c2=0
+alterparam c3=1
+alterparam c4=1
+reset
+tran 34.6n 187u 0 139n
+wrdata step_code24.txt v(out) v(inp)-v(inn)
+
+* code 31
+alterparam tstep=146u
+alterparam c0=1
+alterparam c1=1
+alterparam c2=1
+alterparam c3=1
+alterparam c4=1
+reset
+tran 60.9n 329u 0 244n
 wrdata step_code31.txt v(out) v(inp)-v(inn)
 .endc
 .end

@@ -1,4 +1,4 @@
-Touvra supply current, running at tune code 16
+Touvra supply current, running at tune code 0
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -28,15 +28,14 @@ rin inns inn 1k
 cip inp 0 2p
 cin inn 0 2p
 
-* pd low, code 16
+* pd low, code 0, the span that draws the most
 vpd pds 0 0
-vt4 t4s 0 {vdd_core}
 rpd pds pd 1k
 rt0 0 tune0 1k
 rt1 0 tune1 1k
 rt2 0 tune2 1k
 rt3 0 tune3 1k
-rt4 t4s tune4 1k
+rt4 0 tune4 1k
 
 xdut vdda vddd 0 inp inn out vcm pd tune0 tune1 tune2 tune3 tune4 touvra
 cadc out 0 2p

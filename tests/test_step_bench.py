@@ -40,3 +40,18 @@ def test_record_without_input_step_fails():
     flat = record(height=0.0)
     with pytest.raises(MeasurementError, match="no step"):
         step_start(flat)
+
+
+def test_seam_ratios_take_the_slower_code_over_the_faster():
+    from touvra.benches.step import seam_ratios
+    peaks = {7: 5.0e-6, 8: 5.4e-6, 15: 9.0e-6, 16: 8.8e-6, 23: 16e-6, 24: 17.6e-6}
+    ratios = seam_ratios(peaks)
+    assert ratios[(7, 8)] == pytest.approx(1.08)
+    assert ratios[(15, 16)] == pytest.approx(8.8 / 9.0)
+    assert ratios[(23, 24)] == pytest.approx(1.10)
+
+
+def test_seam_ratios_need_every_edge_code():
+    from touvra.benches.step import seam_ratios
+    with pytest.raises(KeyError):
+        seam_ratios({7: 5e-6, 8: 5.4e-6})

@@ -37,21 +37,19 @@ xstring_bottom string_mid vbase 0 rhigh w=0.5u l=50.9u b=0
 vsum sum 0 1.9
 xsum sum vcm 0 rhigh w=0.5u l=61.7u b=0
 
-* stand-in load: five tail units less four sink units leave 2 ua for m1, as in gm_in
-xtail com vbpt tail_src vdd_load sg13_hv_pmos w=40u l=2u ng=5 ad=11.6p as=11.6p pd=82.9u ps=82.9u
-xtail_r1 tail_src vdd_load 0 rppd w=1u l=570u b=0
-xtail_r2 tail_src vdd_load 0 rppd w=1u l=570u b=0
-xtail_r3 tail_src vdd_load 0 rppd w=1u l=570u b=0
-xtail_r4 tail_src vdd_load 0 rppd w=1u l=570u b=0
-xtail_r5 tail_src vdd_load 0 rppd w=1u l=570u b=0
-xsink com vbns sink_src 0 sg13_hv_nmos w=8u l=2u ng=4 ad=2.32p as=2.32p pd=18.32u ps=18.32u
+* stand-in load: five half tail units less two sink units leave 1 ua for m1, as in gm_in
+xtail com vbpt tail_src vdd_load sg13_hv_pmos w=20u l=2u ng=5 ad=5.8p as=5.8p pd=41u ps=41u
+xtail_r1 tail_src vdd_load 0 rppd w=1u l=1140u b=0
+xtail_r2 tail_src vdd_load 0 rppd w=1u l=1140u b=0
+xtail_r3 tail_src vdd_load 0 rppd w=1u l=1140u b=0
+xtail_r4 tail_src vdd_load 0 rppd w=1u l=1140u b=0
+xtail_r5 tail_src vdd_load 0 rppd w=1u l=1140u b=0
+xsink com vbns sink_src 0 sg13_hv_nmos w=4u l=2u ng=2 ad=1.16p as=1.16p pd=9.2u ps=9.2u
 xsink_r1 sink_src 0 0 rppd w=1u l=475u b=0
 xsink_r2 sink_src 0 0 rppd w=1u l=475u b=0
-xsink_r3 sink_src 0 0 rppd w=1u l=475u b=0
-xsink_r4 sink_src 0 0 rppd w=1u l=475u b=0
 vm1 com m1 0
-xm1 m1 m1 0 0 sg13_hv_nmos w=9.6u l=2u ng=2 ad=2.784p as=2.784p pd=20.36u ps=20.36u
-xmt com vbase com 0 sg13_hv_nmos w=1u l=2.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xm1 m1 m1 0 0 sg13_hv_nmos w=7.2u l=3u ng=2 ad=2.09p as=2.09p pd=15.6u ps=15.6u
+xmt com vbase com 0 sg13_hv_nmos w=0.75u l=3u ng=1 ad=0.22p as=0.22p pd=2.1u ps=2.1u
 
 * one tail unit at a 2.0 v drain and one sink unit at 0.65 v
 vtail_d tail_d 0 2.0

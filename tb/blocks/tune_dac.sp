@@ -15,24 +15,19 @@ vdd vdd 0 {vsup}
 vbase vbase 0 {vbase}
 vspan vspan 0 {vspan}
 
-* pd released at 5 us with code 31, then codes 0, 31, 15, 16 and power-down at 20 us intervals
+* pd released at 5 us with code 7, then codes 0, 7, 3, 4 and power-down at 20 us intervals
 vpd pd 0 dc 0 pwl(0 {vsup} 5u {vsup} 5.01u 0 105u 0 105.01u {vsup})
 vt0 t0 0 dc 0 pwl(0 {vsup} 25u {vsup} 25.01u 0 45u 0 45.01u {vsup} 85u {vsup} 85.01u 0)
 vt1 t1 0 dc 0 pwl(0 {vsup} 25u {vsup} 25.01u 0 45u 0 45.01u {vsup} 85u {vsup} 85.01u 0)
-vt2 t2 0 dc 0 pwl(0 {vsup} 25u {vsup} 25.01u 0 45u 0 45.01u {vsup} 85u {vsup} 85.01u 0)
-vt3 t3 0 dc 0 pwl(0 {vsup} 25u {vsup} 25.01u 0 45u 0 45.01u {vsup} 85u {vsup} 85.01u 0)
-vt4 t4 0 dc 0 pwl(0 {vsup} 25u {vsup} 25.01u 0 45u 0 45.01u {vsup} 65u {vsup} 65.01u 0 85u 0 85.01u {vsup})
+vt2 t2 0 dc 0 pwl(0 {vsup} 25u {vsup} 25.01u 0 45u 0 45.01u {vsup} 65u {vsup} 65.01u 0 85u 0 85.01u {vsup})
 bpdb pdb 0 v={vsup}-v(pd)
 bt0b t0b 0 v={vsup}-v(t0)
 bt1b t1b 0 v={vsup}-v(t1)
 bt2b t2b 0 v={vsup}-v(t2)
-bt3b t3b 0 v={vsup}-v(t3)
-bt4b t4b 0 v={vsup}-v(t4)
 
-xdac t0 t0b t1 t1b t2 t2b t3 t3b t4 t4b pd pdb vbase vspan vtune vtune2 vdd 0 tune_dac
+xdac t0 t0b t1 t1b t2 t2b pd pdb vbase vspan vtune vdd 0 tune_dac
 * gates of six transconductors on each line
 cload vtune 0 1p
-cload2 vtune2 0 1p
 
 .control
 set num_threads=1
@@ -46,27 +41,20 @@ let istring = -i(vspan)*1e6
 echo "istring_ua = $&istring"
 
 * static tap voltages
-foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+foreach k 0 1 2 3 4 5 6 7
   let b0 = ($k - 2*floor($k/2))*$vsup
   let b1 = (floor($k/2) - 2*floor($k/4))*$vsup
-  let b2 = (floor($k/4) - 2*floor($k/8))*$vsup
-  let b3 = (floor($k/8) - 2*floor($k/16))*$vsup
-  let b4 = floor($k/16)*$vsup
+  let b2 = floor($k/4)*$vsup
   alter vt0 dc = $&b0
   alter vt1 dc = $&b1
   alter vt2 dc = $&b2
-  alter vt3 dc = $&b3
-  alter vt4 dc = $&b4
   op
   let v1 = v(vtune)
-  let v2 = v(vtune2)
   echo "vtune_$k = $&v1"
-  echo "vtune2_$k = $&v2"
   set vt$k = "$&v1"
-  set vx$k = "$&v2"
 end
 
-* power-down leakage with the references held up, code 31
+* power-down leakage with the references held up, code 7
 alter vpd dc = $vsup
 op
 let ileak_vdd = -i(vdd)*1e9
@@ -76,27 +64,20 @@ echo "ipd_vdd_na = $&ileak_vdd"
 echo "ipd_vspan_na = $&ileak_vspan"
 echo "ipd_vbase_na = $&ileak_vbase"
 let v1 = v(vtune)
-let v2 = v(vtune2)
 set vtpd = "$&v1"
-set vxpd = "$&v2"
 
 * settling to within 1 mV of the static value after each event
-save v(vtune) v(vtune2)
+save v(vtune)
 tran 10n 125u
 compose tev values 5u 25u 45u 65u 85u 105u
-compose final1 values $vt31 $vt0 $vt31 $vt15 $vt16 $vtpd
-compose final2 values $vx31 $vx0 $vx31 $vx15 $vx16 $vxpd
+compose final1 values $vt7 $vt0 $vt7 $vt3 $vt4 $vtpd
 let i = 0
-foreach ev wake down up fall seam sleep
+foreach ev wake down up fall rise sleep
   let ta = tev[i]
   let tb = ta + 20u
   let j = 0
-  foreach line vtune vtune2
-    if j eq 0
-      let vfinal = final1[i]
-    else
-      let vfinal = final2[i]
-    end
+  foreach line vtune
+    let vfinal = final1[i]
     meas tran vstart find v($line) at=$&ta
     let step = abs(vfinal - vstart)
     if step gt 2m

@@ -28,16 +28,16 @@ bt2b t2b 0 v={vdd}-v(t2)
 bt3b t3b 0 v={vdd}-v(t3)
 bt4b t4b 0 v={vdd}-v(t4)
 
-xbias pd pdb vbp vbpc vbn vbnc vcm vbase vspan vdd 0 bias
+xbias pd pdb t3 t3b t4 t4b vbp vbpc vbn vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vbpt vbns vcm vbase vspan vdd 0 bias
 cvcm vcm 0 10p
-xdac t0 t0b t1 t1b t2 t2b t3 t3b t4 t4b pd pdb vbase vspan vtune vtune2 vdd 0 tune_dac
+xdac t0 t0b t1 t1b t2 t2b pd pdb vbase vspan vtune vdd 0 tune_dac
 
 * input at 0.9 V common mode, outputs held at 0.9 V
 vcmin cmin 0 0.9
 vip inp cmin dc 0 ac 0.5
 vin cmin inn dc 0 ac 0.5
-xt inp inn dp dn vtune vtune2 vbp vbpc vdd 0 gm_in
-xo dp dn op on vbpc vbnc vdd 0 gm_out k=1
+xt inp inn dp dn vtune vbpt vbns vdd 0 gm_in
+xo dp dn op on vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd 0 gm_out k=10
 vop op 0 0.9
 von on 0 0.9
 
@@ -45,7 +45,7 @@ von on 0 0.9
 vr1 r1 0 1
 xrload r1 0 0 rppd w=0.5u l=1180u b=0
 vr2 r2 0 0.1
-xrdeg r2 0 0 rppd w=0.5u l=520u b=0
+xrdeg r2 0 0 rppd w=0.5u l=262u b=0
 
 .control
 set num_threads=1
@@ -60,10 +60,12 @@ echo "r_load_kohm = $&rlk"
 echo "r_deg_kohm = $&rdk"
 set rl = "$&rload"
 set rd = "$&rdeg"
+set lastg = 0
 
-* gm = g_m2 r_eff / r_d', r_eff = 1/(1/r + g_t), r_d' = r_d/2 + 1/g_m3
-* g_t is twice the gds of the triode devices, because they sit across both drains
-echo "code vtune_v vtune2_v gt_us reff_kohm gm2_us gm3_us rdp_kohm gm_formula_us gm_sim_us sim_over_formula"
+* gm = g_m2 r_eff / r_d', r_eff = 1/(1/r + g_t), r_d' = r_d/2 + 1/gm3
+* g_t is twice the gds of the triode device, because it sits across both drains; ov is its
+* overdrive against the model's threshold, step is the peak-time ratio to the code below
+echo "code vtune_v vbase_v vspan_v ov_v gt_us reff_kohm gm2_us gm3_us rdp_kohm gm_formula_us gm_sim_us sim_over_formula step"
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   let b0 = ($code - 2*floor($code/2))*vsup
   let b1 = (floor($code/2) - 2*floor($code/4))*vsup
@@ -78,15 +80,19 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
 
   op
   let vt = v(vtune)
-  let vt2 = v(vtune2)
-  let gtri = 2*(@n.xt.xmt.nsg13_hv_nmos[gds] + @n.xt.xmt2.nsg13_hv_nmos[gds])
-  let gm2 = @n.xo.xn2a.nsg13_hv_nmos[gm]
+  let vb = v(vbase)
+  let vs = v(vspan)
+  let ov = v(vtune) - v(xt.vcom) - @n.xt.xmt.nsg13_hv_nmos[vth]
+  let gtri = 2*@n.xt.xmt.nsg13_hv_nmos[gds]
+  let gm2 = @n.xo.xon.xn2a.nsg13_hv_nmos[gm] + @n.xo.xs1.xn2a.nsg13_hv_nmos[gm] + @n.xo.xs2.xn2a.nsg13_hv_nmos[gm] + @n.xo.xs3.xn2a.nsg13_hv_nmos[gm]
   let gm3 = @n.xt.xm3a.nsg13_hv_pmos[gm]
   let reff = 1/(1/$rl + gtri)
   let rdp = $rd/2 + 1/gm3
   let gmf = gm2*reff/rdp
   set vtv = "$&vt"
-  set vt2v = "$&vt2"
+  set vbv = "$&vb"
+  set vsv = "$&vs"
+  set ovv = "$&ov"
   set gtv = "$&gtri"
   set reffv = "$&reff"
   set gm2v = "$&gm2"
@@ -105,8 +111,14 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   let c5 = $rdpv/1e3
   let c6 = $gmfv*1e6
   let c7 = gms*1e6
-  echo "$code $vtv $vt2v $&c1 $&c2 $&c3 $&c4 $&c5 $&c6 $&c7 $&ratio"
+  set gmsv = "$&c7"
   destroy all
+  let step = 0
+  if $lastg > 0
+    let step = $lastg/$gmsv
+  end
+  set lastg = "$gmsv"
+  echo "$code $vtv $vbv $vsv $ovv $&c1 $&c2 $&c3 $&c4 $&c5 $&c6 $gmsv $&ratio $&step"
 end
 .endc
 .end

@@ -1,5 +1,6 @@
 """Whole-macro transient runs for the command benches (code search, THD, wake-up)."""
 
+import math
 import os
 import subprocess
 from pathlib import Path
@@ -17,6 +18,38 @@ NGSPICE_LIMIT_S = 1800
 
 SUPPLIES = "vdda vdda 0 {vdd}\nvddd vddd 0 {vdd_core}"
 RAMP = 2e-6
+
+
+CODES = 32
+CODE_RATIO = 1.08  # design step in peak time from one code to the next
+
+
+def nearest_code(peak, target, codes=CODES, ratio=CODE_RATIO):
+    """Code whose peak time is nearest the target, in ratio, for peak times rising with the code.
+
+    The walk starts at the code that code 0's peak time and the design step predict, and moves
+    one code at a time until two neighbours bracket the target, so a good guess costs two or
+    three step runs where a bisection over 32 codes costs six.
+    """
+    if target <= 0:
+        raise ValueError(f"target peak time {target!r} is not positive")
+    first = peak(0)
+    if first >= target:
+        return 0
+    code = min(codes - 1, max(1, round(math.log(target / first) / math.log(ratio))))
+    if peak(code) < target:
+        while code < codes - 1 and peak(code + 1) < target:
+            code += 1
+        if code == codes - 1:
+            return code
+        low, high = code, code + 1
+    else:
+        while peak(code - 1) >= target:
+            code -= 1
+        low, high = code - 1, code
+    below = target / peak(low)
+    above = peak(high) / target
+    return low if below <= above else high
 
 
 class SimulationError(RuntimeError):
@@ -147,21 +180,8 @@ save out inp inn
         return self.peaks[code]
 
     def nearest_code(self, target):
-        """Bisection on step runs for the code whose peak time is nearest the target."""
-        low, high = 0, 31
-        if self.peak_time(low).time >= target:
-            return low
-        if self.peak_time(high).time <= target:
-            return high
-        while high - low > 1:
-            middle = (low + high) // 2
-            if self.peak_time(middle).time < target:
-                low = middle
-            else:
-                high = middle
-        below = target / self.peak_time(low).time
-        above = self.peak_time(high).time / target
-        return low if below <= above else high
+        """The code whose step peak time is nearest the target, from a walk on step runs."""
+        return nearest_code(lambda code: self.peak_time(code).time, target)
 
     def gain(self, code):
         """Differential gain scale of the filter at a code, from its step peak."""

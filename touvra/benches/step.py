@@ -1,4 +1,4 @@
-"""Figures of the step bench from the three records that tb/step.sp writes."""
+"""Figures of the step bench from the records that tb/step.sp writes at the span edges."""
 
 import os
 import sys
@@ -31,22 +31,34 @@ def settled_output(record):
     return record.time, record.signal(0), start
 
 
+CODES = (0, 7, 8, 15, 16, 23, 24, 31)
+SEAMS = ((7, 8), (15, 16), (23, 24))
+
+
+def seam_ratios(peaks):
+    """Slower code's peak time over the faster one's at each seam between spans."""
+    return {(low, high): peaks[high] / peaks[low] for low, high in SEAMS}
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        records = {code: read_wrdata(os.path.join(folder, f"step_code{code}.txt"))
-                   for code in (0, 16, 31)}
-        fastest = step_peak(*settled_output(records[0]))
-        slowest = step_peak(*settled_output(records[31]))
-        middle = shape_error(*settled_output(records[16]))
+        records = {code: read_wrdata(os.path.join(folder, f"step_code{code}.txt")) for code in CODES}
+        shapes = {code: shape_error(*settled_output(records[code])) for code in CODES}
     except MeasurementError as error:
         print(f"step: {error}", file=sys.stderr)
         return 1
 
-    print(f"tpk_min_us = {fastest.time * 1e6:.4f}")
-    print(f"tpk_max_us = {slowest.time * 1e6:.4f}")
-    print(f"tpk_code16_us = {middle.peak.time * 1e6:.4f}")
-    print(f"shape_err_pct = {middle.error_pct:.3f}")
+    peaks = {code: shape.peak.time for code, shape in shapes.items()}
+    for code in CODES:
+        print(f"code {code}: peak {peaks[code] * 1e6:.4f} us, shape error {shapes[code].error_pct:.3f} %")
+    print(f"tpk_min_us = {peaks[0] * 1e6:.4f}")
+    print(f"tpk_max_us = {peaks[31] * 1e6:.4f}")
+    print(f"tpk_code16_us = {peaks[16] * 1e6:.4f}")
+    print(f"shape_err_pct = {shapes[16].error_pct:.3f}")
+    for (low, high), ratio in seam_ratios(peaks).items():
+        print(f"seam_{low}_{high} = {ratio:.4f}")
+        print(f"seam_ratio = {ratio:.4f}")
     return 0
 
 

@@ -10,8 +10,11 @@ H(s) = s (1513.6 - 76.52 s + 38.45 s^2) / (1681.8 + 1484.5 s + 581.9 s^2 + 128.6
 in normalised frequency. Every transconductor is a source-degenerated PMOS pair feeding a
 differential active load (V. I. Prodanov and M. M. Green, "A Differential Active Load and its
 Applications in CMOS Analog Circuit Designs", IEEE Transactions on Circuits and Systems II, 1997,
-sections II and III). A triode device across the load sets its effective resistance, so the tune
-voltage scales every transconductance together and the response keeps its shape.
+sections II and III). A triode device across the load sets its effective resistance, and output
+copies read the load. TUNE4 and TUNE3 select one of four spans by switching groups of output copies
+off in thermometer order, each span 1.79 times slower than the last. TUNE2..TUNE0 select one of eight
+taps of the tune string within a span, about 8 % apart in peak time. Every transconductor shares the
+tune voltage and the span lines, so the response scales in time and keeps its shape.
 
 The whole macro is transistor-level SPICE for ngspice 45 on the kit's sg13_hv devices, rppd, rhigh
 and cap_cmim. No layout exists yet.
@@ -24,17 +27,18 @@ and cap_cmim. No layout exists yet.
                       │              │                   │                    30 uA x2   amplifier
                       └──────────────┴── s and s^2 feedforward into N5 (extra gm_out of T1, T2, T3)
 
- PD, TUNE0..4 (1.2 V) ──► level_shift x6 ──► bias (constant gm, VCM, vbase, vspan) ──► tune_dac ──► vtune, vtune2
+ PD, TUNE0..4 (1.2 V) ──► level_shift x6 ──► bias (constant gm, VCM, vbase, vspan, span lines) ──► tune_dac ──► vtune
+                                                   └──► vbnc1..3, vbpc1..3 (TUNE4, TUNE3) ──► every gm_out
 ```
 
 | block | file | contents |
 |---|---|---|
-| gm_in | netlist/gm_in.spice | degenerated PMOS pair, 5 uA a side, differential active load with M_t and M_t2 |
-| gm_out | netlist/gm_out.spice | one output pair of weight k, cascoded three-mirror difference |
+| gm_in | netlist/gm_in.spice | degenerated PMOS pair with degenerated tails, 5 uA a side, differential active load with bleed sinks and M_t, phase-lead capacitor across R_d |
+| gm_out | netlist/gm_out.spice | one output pair of weight k, cascoded three-mirror difference in four finger groups, three switched by their cascode gates |
 | cm_reg | netlist/cm_reg.spice | common-mode regulator of one node pair |
-| bias | netlist/bias.spice | constant-gm generator, start-up, cascoded mirrors, V_CM buffer, string references |
+| bias | netlist/bias.spice | constant-gm generator, start-up, cascoded mirrors, filtered V_CM reference and buffer, string references, degenerated tail and sink lines, switched cascode lines with their decode |
 | level_shift | netlist/level_shift.spice | 1.2 V to VDDA shifter |
-| tune_dac | netlist/tune_dac.spice | 16-tap rhigh string, transmission-gate tree, span switch |
+| tune_dac | netlist/tune_dac.spice | 8-tap string (rhigh and rppd), 3-bit transmission-gate tree |
 | opamp2 | netlist/opamp2.spice | two-stage Miller op-amp |
 | out_buf | netlist/out_buf.spice | PMOS followers and the four 100 kohm resistors |
 | section1, biquad_b, biquad_a, filter, touvra | netlist/ | levels above the leaf blocks |
@@ -49,7 +53,7 @@ and cap_cmim. No layout exists yet.
 | OUT | output | single-ended output, baseline at VCM, drives the 2 pF ADC input |
 | VCM | output | 0.9 V common-mode reference, 10 pF and 10 uA at most |
 | PD | input | power-down, active high (VDDD level) |
-| TUNE4..TUNE0 | input | tune code, TUNE4 selects the slower span (VDDD level) |
+| TUNE4..TUNE0 | input | tune code (VDDD level); TUNE4 and TUNE3 select the span, TUNE2..TUNE0 the tap; code 0 is the fastest |
 
 ## Results
 

@@ -62,6 +62,45 @@ slow_cold and the wake-up stay open.
 operating point failed at slow_cold and the transient fallback failed too. The bench uses 1 Gohm,
 which converges at every corner and is far above the node impedances near the loops' crossover.
 
+## Four spans and the quiet transconductor
+
+**Narrow fingers in the switched groups.** The first four-span cut kept the first circuit's copy
+density, so the smallest groups (the 0.138 share of a weight-5 output) had fingers of 0.4 um.
+Below about 2 um the current per width rises (39 % at 0.5 um, 10 % at 1 um, simulated at the copy's
+V_GS), so the transconductance per unit weight of the output pairs spread by 9 to 14 % between
+weights 5 and 23, and the span ratios ran from 1.73 to 1.92. The coefficients moved with it and the
+step at code 16 was 10.4 % off its shape. The copies and M1 are now 4 um long at the same density,
+which doubles the finger width, and the weights spread by less than 5 %.
+
+**Load pole at the lowest tap.** With the load tuning only 1.7:1, every span's lowest tap runs at
+the largest R_eff, and the pole of R_eff with the output copies' gate load set the step 10 to 17 %
+off its shape at codes 0, 8, 16 and 24 (2 to 8 % at the top taps). A capacitor across R_d in each
+transconductor puts a zero on that pole. It is sized from the sum of the transconductor's output
+weights (0.21 to 0.52 pF), and the step at code 0 went from 13.6 % to 2 to 3 %.
+
+**Copies in weak inversion tripled the THD.** A cut with the copies at a quarter of the density
+(to widen the fingers without making them longer) gave 4.2 % THD at the 4 us code at slow_cold and
+3.0 % at typical. The difference of the two copy halves is linear only near square law; in weak
+inversion it follows a hyperbolic sine of the load voltage. The copies went back to the first
+circuit's density.
+
+**First-stage gain limited by the copies' linearity.** Raising R_eff/R_d' at code 0 from 0.22 to
+0.35, as the noise budget asked, made the load swing 1.6 times larger, and the copies' third
+harmonic grows with its square: 1.09 % THD at slow_cold with the gain at 0.27. The gain at code 0 is
+now 0.25, which gave 0.86 % at slow_cold and 0.50 % at typical (scratch runs of the code nearest
+4 us with the project's code search, stand-in for the thd bench). The noise paid for it (see the
+noise analysis).
+
+**Seams spread over the corners.** The vbase replica tracks the model's threshold of M_t within
+10 mV, but the triode conductance extrapolates to zero 84 mV above that threshold at slow_cold, 56 mV
+at typical and 18 mV below it at fast_hot. With the taps a fixed fraction of the span, the gm ratio
+between the top and the bottom tap then differed by 11 % between the corners, and the seams came out
+between 1.02 and 1.13. The string's bottom segment is now half rhigh, whose share of the string falls
+when hot and at bcs, and the seams are modelled at 1.04 to 1.06 at the three corners.
+
+**Taps above the span.** Placed for 8 % steps, the top tap needed 0.70 V of overdrive at typical
+while the span was 0.62 V. The span resistor was lengthened to give 0.81 V.
+
 ## Bias
 
 **vbase and vspan buffers unstable at first.** The first cut had 11 and 17 degrees of phase margin.
@@ -91,6 +130,27 @@ first microseconds after release, gave 34, 29 and 44 uV and kept every reference
 limit. It was not adopted, because with it ngspice found no operating point for the whole macro even
 at typical, and the transient fallback left the filter's 640 us node unsettled, so every step bench
 saw OUT drifting before the step. It also adds about 31,000 um2 of capacitor. Not fixed yet.
+
+**Reference filter charged from 1 uA.** With the V_CM reference filtered by 30 Mohm and 20 pF,
+V_CM sat at 0.25 V for tens of microseconds after a power-down release. A 16-fold copy of the
+reference branch drives the filter capacitor while a timer shorts the filter resistor for 4 to 8 us
+after release.
+
+**Shunts offset the filtered reference.** The sign-off configuration's 10 Gohm shunt on each internal
+node of the 30 Mohm resistor model pulled V_CM down by 8 mV, and 22 mV when it was built of four
+segments. It is one segment now. The offset is a bench artefact.
+
+**vbase buffer starved at fast_hot.** With a four-unit sink the tune string took almost all of its
+current and vbase came out 48 mV high. The sink has five units.
+
+**Span switching kicked vbpc.** Switching a group's copy branch moved the shared vbpc by 10.8 mV
+through the copies' cascode overlap capacitance. The copies read vbpc through a 2 Mohm, 1 pF
+low-pass, and the shared lines now move by less than 2.4 mV.
+
+**Block decks without shunts.** Since the switched lines and the filtered reference were added,
+the bias block's own decks find no operating point without the 10 Gohm shunts ("singular matrix" at
+the span buffer's compensation node). With the shunts, as in every sign-off run, they converge. The
+cause was not found.
 
 ## Output stage
 
