@@ -2,7 +2,8 @@ Design review record
 ====================
 
 The plan was reviewed before any circuit existed. A second reading of the plan later added the cases
-C1 to C3. The tables follow each finding into the circuit and name the bench, test or recorded run
+C1 to C3, and a review of the first whole circuit added R12 to R23, which changed the transconductor
+to four spans switched in its output pairs. The tables follow each finding into the circuit and name the bench, test or recorded run
 that shows the fix. "Not yet run" means that no simulation shows the fix so far. All figures come
 from schematic simulations. A figure from a ``signoff sim signoff/touvra.toml BENCH --corner CORNER``
 run names the bench and corner; a plain deck names its path.
@@ -39,32 +40,33 @@ Findings of the first review
      - shown
    * - R3
      - The 4 us code put M_t at its threshold while the load swung 75 mV (THD 1.9 %).
-     - Two spans: M_t2 (2.2 times M_t, both 2.2 um long) switched by TUNE4; 16 taps from 198 to
-       654 mV above vbase at typical, a span of 0.66 V; R = 600 kohm, 16 times the largest R_eff.
-     - thd bench, code nearest 4 us: 0.35 % (typical), 0.93 % (slow_cold). With 1.5 um devices and
-       a 0.45 V span it had been 1.44 % at slow_cold (see C3).
-     - shown at typical and slow_cold
+     - Four spans switched in the output pairs, so the load tunes only 1.76:1 within a span. M_t is
+       0.75u/3u and the eight taps run from 453 to 768 mV above vbase at typical, 0.445 to 0.756 V
+       of overdrive by the model's threshold (tb/review/gm_tune.sp at typical). R = 600 kohm, 16
+       times R_eff at the lowest tap.
+     - thd bench, code nearest 4 us: 0.50 % (typical), 0.93 % (slow_cold), 0.88 % (fast_hot). The load itself stays linear (0.02 to 0.05 %
+       at 0.5 V input in a block run); the copies reading it now set the THD (R20 below).
+     - shown at every corner
    * - R4
      - Taps geometric in (M - 1) gave 13 to 16 % steps near 20 us.
-     - Taps placed from the simulated gm-versus-tune curve of one transconductor with the real bias:
-       7.1 % steps in the first span, 7.5 % in the second, 6.3 % at the seam by the curve; taps 13 to
-       15 were then raised for R5, which makes the steps at codes 13 to 15 and 29 to 31 larger
-       (netlist/tune_dac.spice).
-     - Curve fit only. The model's 32-code sweep (tpk_cover) is not built.
-     - not yet run on the macro
+     - Taps placed from simulated gm-versus-tune curves at typical, slow_cold and fast_hot (one
+       transconductor with the real bias, stand-in tap voltages), fitted for equal steps and seams
+       at all three: 8.4 % a code within a span (tb/review/gm_tune.sp at typical: 1.084 at every
+       step, 1.094 at the top one) (netlist/tune_dac.spice).
+     - Step bench at codes 0, 7, 8, 15, 16, 23, 24 and 31 at every corner; the 32-code sweep
+       (tpk_cover) waits for the model.
+     - steps and seams shown at the span edges
    * - R5
      - Code 0 at 3.0 us with M = 7.6 at fast_hot gave 18.8 us at code 31.
-     - Code 0 at 3.1 us and code 31 at about 27 us at typical.
-     - step bench: code 0 at 3.80 us (slow_cold), code 31 at 20.5 us (fast_hot).
-     - shown, with 5 % and 2.5 % of margin
+     - Code 0 at 2.8 us and code 31 at 31 us at typical, a range of 11.
+     - step bench: code 0 at 3.86 us (slow_cold), code 31 at 22.2 us (fast_hot).
+     - shown, with 3.4 % and 11 % of margin
    * - R6
      - Sizing from R_d' = R_d + 1/g_m3 made gm 1.67 times high.
-     - R_d 270 kohm with 1/g_m3 near 14 kohm, R_d' = R_d/2 + 1/g_m3 of about 150 kohm
+     - R_d 266 kohm (as simulated) with 1/g_m3 near 16 kohm, R_d' = R_d/2 + 1/g_m3 of 149 kohm
        (netlist/gm_in.spice).
-     - tb/review/gm_tune.sp at typical, run on the design before the triode devices were
-       lengthened: simulated gm over g_m2 R_eff / R_d' is 0.982 to 0.994 at all 32 codes (R_d'
-       148.4 kohm from g_m3 61.2 uS), 8.92:1 from code 0 to code 31, monotonic at the seam. The
-       input stage did not change since.
+     - tb/review/gm_tune.sp at typical: simulated gm over g_m2 R_eff / R_d' is 0.990 to 0.993 at
+       all 32 codes, 11.1:1 from code 0 to code 31.
      - shown
    * - R7
      - T2 needs four output pairs.
@@ -73,8 +75,9 @@ Findings of the first review
      - done
    * - R8
      - At code 31, fast_hot, the output devices keep their bias while gm falls ninefold.
-     - 10 pF floating node capacitors, rppd-degenerated output mirrors.
-     - noise bench: 1549 uV rms at code 31, typical (limit 400 uV).
+     - Four spans (R12, R21), 10 pF floating node capacitors, rppd-degenerated output mirrors.
+     - make noise-groups: 666 and 665 uV at codes 0 and 31 at fast_hot (limit 400 uV). The analysis
+       by device group is in doc/noise.md.
      - fails, listed in signoff/pending
    * - R9
      - Input common mode 1.2 V starves the tail at slow_cold; V_com too high at fast_hot.
@@ -111,10 +114,11 @@ Cases of the second review
      - The constant-gm overdrive doubles when hot, so at ss, 125 C and 2.7 V the input pair's
        source at a 1.2 V gate peak may leave the cascoded tail too little room.
      - low
-     - None needed. The constant-gm overdrive does grow when hot, but at ss and ff, 125 C, 2.7 V
-       with wcs and bcs the cascoded tail stays saturated with at least 0.33 V to spare (both
-       gates at 1.2 V, ss with bcs).
-     - tb/review/headroom.sp at ss and ff, 125 C, 2.7 V, wcs and bcs
+     - None needed for the first circuit: at ss and ff, 125 C, 2.7 V with wcs and bcs the
+       cascoded tail stayed saturated with at least 0.33 V to spare (both gates at 1.2 V, ss with
+       bcs). The present tails are degenerated by 0.3 V instead of cascoded; tb/review/headroom.sp
+       still instantiates the first circuit's ports and was not run on them.
+     - tb/review/headroom.sp at ss and ff, 125 C, 2.7 V, wcs and bcs (first circuit only)
    * - C2
      - Shape error is judged only at code 16; the load pole and output conductance matter most at
        the 4 us and 20 us codes.
@@ -128,7 +132,77 @@ Cases of the second review
      - Held for the first design. With 1.5 um triode devices and a 0.45 V span the lowest tap gave
        only 0.128 V of overdrive at slow_cold and THD at the 4 us code was 1.44 %; at ss, 125 C,
        2.7 V with bcs code 31 peaked at 19.89 us. The triode devices are now 2.2 um long and the
-       span 0.66 V, which gives 0.93 % at slow_cold. The wider span brings vspan closer to VDDA
-       when hot at 2.7 V; that crossing is on the pending list until it is run again. The four
-       spans of eight taps were not built.
+       span 0.66 V, which gave 0.93 % at slow_cold. The four spans of eight taps have since
+       replaced the two spans (R12, R21). The crossing at ss, 125 C and 2.7 V was not run again on
+       the present circuit and stays on the pending list.
      - tb/review/levels.sp, tb/review/peak_time.sp; thd bench at slow_cold
+
+Findings of the review of the first whole circuit
+-------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 35 20
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - shown by
+   * - R12
+     - The seam between two load-tuned spans moved with the corner (code 16 before code 15 at
+       slow_cold, a 15.6 % hole at fast_hot); the vbase replica erred by -13 to +25 mV.
+     - high
+     - Four spans switched in gm_out as ratios of finger widths (0.455, 0.248, 0.135 switched,
+       0.162 always on, about 1.84 a span), M_t2 and vtune2 removed, an eight-tap string with a
+       3-bit tree. The replica tracks the model's threshold within -2.8, -0.5 and -8.8 mV at
+       typical, slow_cold and fast_hot (tb/blocks/bias_levels.sp). Because the triode conductance
+       extrapolates to zero 84 mV above that threshold at slow_cold and 18 mV below it at fast_hot,
+       the string's bottom segment is half rhigh, which holds the seams together over the corners.
+     - step bench, row seams: 1.044 to 1.060 (typical), 1.069 to 1.081 (slow_cold), 1.034 to
+       1.056 (fast_hot)
+   * - R13
+     - Noise 1537 uV at code 31 and 834 uV at code 0 (typical), 1737 uV at fast_hot.
+     - high
+     - Four spans, bleed sinks, degenerated tails, a filtered V_CM reference. The row is not met:
+       666 and 665 uV at codes 0 and 31 at fast_hot (make noise-groups). doc/noise.md gives the
+       breakdown of both circuits and the three recorded attempts.
+     - noise bench; doc/noise.md
+   * - R19
+     - Quieting M1 by overdrive or its own degeneration loses g_m2 in the same ratio.
+     - high
+     - M1 carries 1 uA of the 5 uA pair current at the copies' density; rppd-degenerated bleed sinks
+       of 4 uA (0.25 V) take the rest from the vbns line, which tracks the unit current (tail and
+       sink unit copies at 2.00 and 1.98 times it at every corner, tb/blocks/bias_levels.sp).
+     - step bench (peak times and shape), noise groups "M1 and sinks"
+   * - R20
+     - Code 0 has a floor from the input stage, and the output copies remain when the first stage's
+       gain is 0.22.
+     - high
+     - Tails degenerated by 0.3 V from the vbpt line; the first stage's gain at code 0 raised only
+       to about 0.24, because the copies' third harmonic grows with its square (0.35 gave 4.2 % THD at
+       slow_cold in a cut with weak-inversion copies, 0.27 gave 1.09 %). Input-stage current is
+       held by the supply row (492.1 uA of 500). The floor against input-stage current is in
+       doc/noise.md.
+     - noise groups; thd bench; supply bench
+   * - R21
+     - One switched span of 3.2 leaves the copies and unswitched PMOS mirrors too noisy at code 31.
+     - high
+     - Four spans; the PMOS mirror groups switch with the NMOS copies by their cascode gates
+       (vbpc1..3 to VDDA, vbnc1..3 to VSS), each line with its own replica branch and decode in
+       bias. The shared vbpc moves by less than 2.4 mV at a span change (tb/blocks/bias_lines.sp).
+     - noise groups at code 31 (copies and mirrors 1430 to 510 uV at typical)
+   * - R22
+     - More gate area on every copy group loads the load node and breaks the 4 us shape at
+       slow_cold.
+     - medium
+     - All copies are 3 um long (for matched finger widths, not for flicker), which does add gate
+       load; a phase-lead capacitor across R_d, sized from each transconductor's output weights,
+       cancels the load pole. The always-on group has no extra length (doc/noise.md says what it
+       would buy at code 31).
+     - thd bench, row shape_4us: 1.98 % (typical), 1.42 % (slow_cold), 5.64 % (fast_hot)
+   * - R23
+     - The supply bench ran at code 16, a cheap span.
+     - medium
+     - The supply bench runs at code 0, every group on.
+     - supply bench: 492.1 uA at typical

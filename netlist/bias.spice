@@ -32,7 +32,7 @@ xdist_pn dist_p_foot gen_n vss vss sg13_hv_nmos w=4u l=2u ng=4 ad=1.16p as=1.16p
 * nmos line distribution
 xdist_np dist_n_cas gen_p vdd vdd sg13_hv_pmos w=4u l=2u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u ; unit source
 xdist_npc vbnc gen_pc dist_n_cas vdd sg13_hv_pmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u ; unit cascode
-xdist_rn vbnc vbn vss rhigh w=0.5u l=147u b=0 ; as in the generator
+xdist_rn vbnc vbn vss rhigh w=0.5u l=107u b=0 ; 0.13 v less than the generator, so the copies' cascodes keep their saturation at the negative output peak when cold
 xdist_nc vbn vbnc dist_n_foot vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; unit cascode
 xdist_n dist_n_foot vbn vss vss sg13_hv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; unit sink
 
@@ -93,9 +93,9 @@ xiso_c vbpc_iso vdd cap_cmim w=26u l=26u ; 1 pf
 xnc1_src nc1_cas vbp vdd vdd sg13_hv_pmos w=12u l=2u ng=3 ad=3.48p as=3.48p pd=25.74u ps=25.74u ; three units, so the vbpc copy can start early
 xnc1_srcc nc1_feed vbpc_iso nc1_cas vdd sg13_hv_pmos w=12u l=1u ng=3 ad=3.48p as=3.48p pd=25.74u ps=25.74u
 xnc1_on vbnc1 en1b nc1_feed vdd sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u ; switch
-xnc1_r1 vbnc1 nc1_gate vss rhigh w=0.5u l=147u b=0 ; as in the distribution, one per unit
-xnc1_r2 vbnc1 nc1_gate vss rhigh w=0.5u l=147u b=0
-xnc1_r3 vbnc1 nc1_gate vss rhigh w=0.5u l=147u b=0
+xnc1_r1 vbnc1 nc1_gate vss rhigh w=0.5u l=107u b=0 ; as in the distribution, one per unit
+xnc1_r2 vbnc1 nc1_gate vss rhigh w=0.5u l=107u b=0
+xnc1_r3 vbnc1 nc1_gate vss rhigh w=0.5u l=107u b=0
 xnc1_c nc1_gate vbnc1 nc1_foot vss sg13_hv_nmos w=3u l=1u ng=3 ad=0.87p as=0.87p pd=7.74u ps=7.74u
 xnc1_s nc1_foot nc1_gate vss vss sg13_hv_nmos w=3u l=2u ng=3 ad=0.87p as=0.87p pd=7.74u ps=7.74u
 xnc1_off vbnc1 en1b vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; switch
@@ -110,8 +110,8 @@ xpc1_off vbpc1 en1 vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.58p as=0.58p pd=4.
 xnc2_src nc2_cas vbp vdd vdd sg13_hv_pmos w=8u l=2u ng=2 ad=2.32p as=2.32p pd=17.16u ps=17.16u ; two units, so the vbpc copy can start early
 xnc2_srcc nc2_feed vbpc_iso nc2_cas vdd sg13_hv_pmos w=8u l=1u ng=2 ad=2.32p as=2.32p pd=17.16u ps=17.16u
 xnc2_on vbnc2 en2b nc2_feed vdd sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u ; switch
-xnc2_r1 vbnc2 nc2_gate vss rhigh w=0.5u l=147u b=0 ; as in the distribution, one per unit
-xnc2_r2 vbnc2 nc2_gate vss rhigh w=0.5u l=147u b=0
+xnc2_r1 vbnc2 nc2_gate vss rhigh w=0.5u l=107u b=0 ; as in the distribution, one per unit
+xnc2_r2 vbnc2 nc2_gate vss rhigh w=0.5u l=107u b=0
 xnc2_c nc2_gate vbnc2 nc2_foot vss sg13_hv_nmos w=2u l=1u ng=2 ad=0.58p as=0.58p pd=5.16u ps=5.16u
 xnc2_s nc2_foot nc2_gate vss vss sg13_hv_nmos w=2u l=2u ng=2 ad=0.58p as=0.58p pd=5.16u ps=5.16u
 xnc2_off vbnc2 en2b vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; switch
@@ -126,7 +126,7 @@ xpc2_off vbpc2 en2 vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.58p as=0.58p pd=4.
 xnc3_src nc3_cas vbp vdd vdd sg13_hv_pmos w=4u l=2u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u ; unit
 xnc3_srcc nc3_feed vbpc_iso nc3_cas vdd sg13_hv_pmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
 xnc3_on vbnc3 en3b nc3_feed vdd sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u ; switch
-xnc3_r1 vbnc3 nc3_gate vss rhigh w=0.5u l=147u b=0 ; as in the distribution, one per unit
+xnc3_r1 vbnc3 nc3_gate vss rhigh w=0.5u l=107u b=0 ; as in the distribution, one per unit
 xnc3_c nc3_gate vbnc3 nc3_foot vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 xnc3_s nc3_foot nc3_gate vss vss sg13_hv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 xnc3_off vbnc3 en3b vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; switch
@@ -207,7 +207,7 @@ xwake_p3 bypass wake2 vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.58p as=0.58p pd
 * and span_ref adds 2 i r_s, which follows v_ov,b
 xref_str_p ref_str_cas vbp vdd vdd sg13_hv_pmos w=8u l=2u ng=2 ad=2.32p as=2.32p pd=17.16u ps=17.16u ; two units
 xref_str_pc span_ref vbpc ref_str_cas vdd sg13_hv_pmos w=8u l=1u ng=2 ad=2.32p as=2.32p pd=17.16u ps=17.16u ; two unit cascodes
-xref_span span_ref base_ref vss rppd w=0.5u l=797u b=0 ; 0.81 v span at typical
+xref_span span_ref base_ref vss rppd w=0.5u l=825u b=0 ; 0.84 v span at typical
 xref_mt base_ref base_ref com_ref vss sg13_hv_nmos w=54.75u l=3u ng=73 ad=15.9p as=15.9p pd=167.9u ps=167.9u ; 73 m_t fingers, where v_gs meets the threshold at every corner
 xref_m1 com_ref com_ref vss vss sg13_hv_nmos w=14.4u l=3u ng=4 ad=4.18p as=4.18p pd=31.2u ps=31.2u ; two of the load's m1 at twice its 1 ua
 

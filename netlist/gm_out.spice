@@ -3,10 +3,10 @@
 * finger groups in thermometer order
 * each span removes a share so that the output stage falls by 1.84 a span, the shares taken
 * as ratios of width at one finger density, 0.455, 0.248 and 0.135, leaving 0.162 always on
-xon dp dn op on ga gb vbpc vbnc vdd vss gm_out_group wk={0.99*k*0.1619} ; always on
-xs1 dp dn op on ga gb vbpc1 vbnc1 vdd vss gm_out_group wk={0.99*k*0.4550} ; off from span 1
-xs2 dp dn op on ga gb vbpc2 vbnc2 vdd vss gm_out_group wk={0.99*k*0.2480} ; off from span 2
-xs3 dp dn op on ga gb vbpc3 vbnc3 vdd vss gm_out_group wk={0.99*k*0.1351} ; off in span 3
+xon dp dn op on ga gb vbpc vbnc vdd vss gm_out_group wk={1.07*k*0.1619} ; always on
+xs1 dp dn op on ga gb vbpc1 vbnc1 vdd vss gm_out_group wk={1.07*k*0.4550} ; off from span 1
+xs2 dp dn op on ga gb vbpc2 vbnc2 vdd vss gm_out_group wk={1.07*k*0.2480} ; off from span 2
+xs3 dp dn op on ga gb vbpc3 vbnc3 vdd vss gm_out_group wk={1.07*k*0.1351} ; off in span 3
 .ends gm_out
 
 * one group of both halves; its cascode gates switch it

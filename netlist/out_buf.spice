@@ -1,11 +1,11 @@
 .subckt out_buf n5p n5n vcm sump sumn out vbp vdd vss
 
 * follower sources
-* the inverting side carries three times the signal current, so the 60 units are split 17 to 43
+* the inverting side carries three times the signal current, so the 40 units are split 11 to 29
 * and the follower widths 1 to 3; then both followers see the same relative current swing and
 * their second harmonics cancel in the difference
-xsp fp vbp vdd vdd sg13_hv_pmos w=68u l=2u ng=17 ad=10.44p as=10.44p pd=77.22u ps=77.22u ; 17 units
-xsn fn vbp vdd vdd sg13_hv_pmos w=172u l=2u ng=43 ad=25.52p as=25.52p pd=188.76u ps=188.76u ; 43 units
+xsp fp vbp vdd vdd sg13_hv_pmos w=44u l=2u ng=11 ad=6.76p as=6.76p pd=49.97u ps=49.97u ; 11 units
+xsn fn vbp vdd vdd sg13_hv_pmos w=116u l=2u ng=29 ad=17.21p as=17.21p pd=127.31u ps=127.31u ; 29 units, 11.6 ua peak at fast_hot leaves 17 ua
 
 * followers, each in its own well
 xfp vss n5p fp fp sg13_hv_pmos w=120u l=0.5u ng=12 ad=17.4p as=20.3p pd=123.48u ps=144.06u ; weak inversion for gm

@@ -8,15 +8,15 @@
 * every seam near 1.05
 * an rppd segment of r ohm is (r - 140)/508 um long, an rhigh one (r - 320)/3238 um
 xrs0h vbase bottom vss rhigh w=0.5u l=29.50u b=0 ; 95.8 kohm
-xrs0p bottom tap0 vss rppd w=0.5u l=173.24u b=0 ; 88.1 kohm, tap 0 at 453 mv above vbase
-xrs1 tap0 tap1 vss rppd w=0.5u l=27.41u b=0 ; tap 1, 487 mv
-xrs2 tap1 tap2 vss rppd w=0.5u l=29.53u b=0 ; tap 2, 524 mv
-xrs3 tap2 tap3 vss rppd w=0.5u l=31.86u b=0 ; tap 3, 565 mv
-xrs4 tap3 tap4 vss rppd w=0.5u l=34.43u b=0 ; tap 4, 608 mv
-xrs5 tap4 tap5 vss rppd w=0.5u l=37.31u b=0 ; tap 5, 655 mv
-xrs6 tap5 tap6 vss rppd w=0.5u l=40.52u b=0 ; tap 6, 706 mv
-xrs7 tap6 tap7 vss rppd w=0.5u l=49.45u b=0 ; tap 7, 768 mv
-xrs8 tap7 top vss rppd w=0.5u l=34.90u b=0 ; top segment, vspan 812 mv above vbase at typical
+xrs0p bottom tap0 vss rppd w=0.5u l=173.24u b=0 ; 88.1 kohm, tap 0 at 469 mv above vbase
+xrs1 tap0 tap1 vss rppd w=0.5u l=27.41u b=0 ; tap 1, 504 mv
+xrs2 tap1 tap2 vss rppd w=0.5u l=29.53u b=0 ; tap 2, 543 mv
+xrs3 tap2 tap3 vss rppd w=0.5u l=31.86u b=0 ; tap 3, 585 mv
+xrs4 tap3 tap4 vss rppd w=0.5u l=34.43u b=0 ; tap 4, 630 mv
+xrs5 tap4 tap5 vss rppd w=0.5u l=37.31u b=0 ; tap 5, 678 mv
+xrs6 tap5 tap6 vss rppd w=0.5u l=40.52u b=0 ; tap 6, 731 mv
+xrs7 tap6 tap7 vss rppd w=0.5u l=49.45u b=0 ; tap 7, 795 mv
+xrs8 tap7 top vss rppd w=0.5u l=34.90u b=0 ; top segment, vspan 840 mv above vbase at typical
 
 * string switch
 xnstring vspan pdb top vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u ; helps the pmos at a low vspan

@@ -12,6 +12,8 @@ out_stage_thd: distortion of the followers and the difference amplifier at 1 Vpp
 .temp 27
 .param vdd=3.3 vdd_core=1.2
 .option method=gear reltol=1e-5 abstol=1e-13 vntol=1e-8
+* the 10 gohm shunts of the sign-off runs, without which the bias block finds no operating point
+.option rshunt=1e10
 
 vdd vdd 0 {vdd}
 
@@ -20,7 +22,7 @@ vpd pd_drive 0 0
 vpdb pdb_drive 0 {vdd}
 rpd pd_drive pd 10k
 rpdb pdb_drive pdb 10k
-xbias pd pdb vbp vbpc vbn vbnc vcm vbase vspan vdd 0 bias
+xbias pd pdb 0 pdb 0 pdb vbp vbpc vbn vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vbpt vbns vcm vbase vspan vdd 0 bias
 xstring_top vspan string_mid 0 rhigh w=0.5u l=34.7u b=0
 xstring_bottom string_mid vbase 0 rhigh w=0.5u l=34.7u b=0
 cpin vcm 0 10p

@@ -10,6 +10,8 @@ Touvra transconductor gm against tune code
 .include netlist/bias.spice
 .include netlist/tune_dac.spice
 .option method=gear reltol=1e-4
+* the 10 gohm shunts of the sign-off runs, without which the bias block finds no operating point
+.option rshunt=1e10
 .csparam vsup={vdd}
 
 vdd vdd 0 {vdd}
@@ -45,7 +47,7 @@ von on 0 0.9
 vr1 r1 0 1
 xrload r1 0 0 rppd w=0.5u l=1180u b=0
 vr2 r2 0 0.1
-xrdeg r2 0 0 rppd w=0.5u l=262u b=0
+xrdeg r2 0 0 rppd w=0.5u l=524u b=0
 
 .control
 set num_threads=1
@@ -112,13 +114,13 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   let c6 = $gmfv*1e6
   let c7 = gms*1e6
   set gmsv = "$&c7"
-  destroy all
   let step = 0
   if $lastg > 0
     let step = $lastg/$gmsv
   end
   set lastg = "$gmsv"
   echo "$code $vtv $vbv $vsv $ovv $&c1 $&c2 $&c3 $&c4 $&c5 $&c6 $gmsv $&ratio $&step"
+  destroy all
 end
 .endc
 .end

@@ -13,7 +13,6 @@ from .step import settled_output
 PARENTS = ["section1", "biquad_b", "biquad_a", "filter", "touvra"]
 STEP_SIZE = 0.05  # differential, as in tb/step.sp
 EDGE = 100e-9
-NGSPICE_LIMIT_S = 1800
 
 
 SUPPLIES = "vdda vdda 0 {vdd}\nvddd vddd 0 {vdd_core}"
@@ -126,11 +125,8 @@ save out inp inn
         for output in outputs:
             (self.folder / output).unlink(missing_ok=True)
         with open(log, "w") as stream:
-            try:
-                result = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, stdout=stream,
-                                        stderr=subprocess.STDOUT, timeout=NGSPICE_LIMIT_S)
-            except subprocess.TimeoutExpired as error:
-                raise SimulationError(f"{name}: ngspice ran past {NGSPICE_LIMIT_S} s") from error
+            result = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, stdout=stream,
+                                    stderr=subprocess.STDOUT)
         text = log.read_text(errors="replace")
         if result.returncode != 0 or "Error" in text or "error:" in text.lower():
             raise SimulationError(f"{name}: ngspice failed, see {log}")
@@ -139,8 +135,8 @@ save out inp inn
                 raise SimulationError(f"{name}: no {output} written, see {log}")
         return [read_wrdata(self.folder / output) for output in outputs]
 
-    def step(self, code, start, stop):
-        """Step response at OUT for one tune code, the step at start; returns the StepPeak.
+    def step(self, code, start, stop, max_step, name=None):
+        """Step response at OUT for one tune code, the step at start; returns the settled record.
 
         ngspice often finds the macro's operating point only by its transient fallback, which
         leaves slow modes unsettled, so the step waits and the output must be still before it.
@@ -149,27 +145,37 @@ save out inp inn
         low = 0.9 - STEP_SIZE / 2
         stimulus = (f"vip inps 0 pwl(0 0.9 {start:g} 0.9 {start + EDGE:g} {high:g})\n"
                     f"vin inns 0 pwl(0 0.9 {start:g} 0.9 {start + EDGE:g} {low:g})")
-        output = f"step_code{code}.txt"
-        control = (f"tran {stop / 4000:g} {stop:g} 0 {(stop - start) / 500:g}\n"
+        name = name or f"step_code{code}"
+        output = f"{name}.txt"
+        control = (f"tran {max_step / 4:g} {stop:g} 0 {max_step:g}\n"
                    f"wrdata {output} v(out) v(inp)-v(inn)")
         deck = self._deck(f"Touvra step at tune code {code}", stimulus, code, control)
-        record, = self.run(f"step_code{code}", deck, [output])
-        self.records[code] = settled_output(record)
-        return step_peak(*self.records[code])
+        record, = self.run(name, deck, [output])
+        return settled_output(record)
 
     def shape(self, code):
-        """Shape error of the step run that the search made at this code."""
-        self.peak_time(code)
+        """Shape error of a fine step run at this code, its maximum step a 120th of the peak time.
+
+        The shape error converges only near a hundredth of the peak time, which the search runs
+        do not need for the peak time alone.
+        """
+        if code not in self.records:
+            peak = self.peak_time(code).time
+            start = max(20e-6, 4 * peak)
+            self.records[code] = self.step(code, start, start + 5 * peak, peak / 120,
+                                           name=f"shape_code{code}")
         return shape_error(*self.records[code])
 
     def peak_time(self, code):
+        """Peak time and height of a coarse step run, its maximum step a 30th of the estimate."""
         if code not in self.peaks:
-            estimate = 3.2e-6 * 1.075 ** code
+            estimate = 3.0e-6 * CODE_RATIO ** code
             start = max(20e-6, 4 * estimate)
             stop = start + 5 * estimate
             for _ in range(3):
                 try:
-                    self.peaks[code] = self.step(code, start, stop)
+                    record = self.step(code, start, stop, estimate / 30)
+                    self.peaks[code] = step_peak(*record)
                     break
                 except MeasurementError as error:
                     if "unfinished" not in str(error) and "end of the record" not in str(error):

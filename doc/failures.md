@@ -101,6 +101,17 @@ when hot and at bcs, and the seams are modelled at 1.04 to 1.06 at the three cor
 **Taps above the span.** Placed for 8 % steps, the top tap needed 0.70 V of overdrive at typical
 while the span was 0.62 V. The span resistor was lengthened to give 0.81 V.
 
+**THD at the 4 us code at the limit.** With the copies at 0.99 of the first circuit's width the code
+nearest 4 us gave 1.00 % THD at slow_cold (code 0, the lowest tap) and 0.95 % at fast_hot (code 9,
+the second tap of span 1), because every span's lowest taps run the largest first-stage gain. The
+followers were cut from 60 to 40 units (their own THD stayed at 0.014 % at fast_hot,
+tb/blocks/out_stage_thd.sp), and the current went to the copies (1.07 of the first circuit's
+width), with the span raised by 7 % to keep the peak times; both lower the first-stage gain.
+
+**Copy cascodes at the knee when cold.** At slow_cold vbnc was 1.33 V, which put the copies'
+cascode sources near 0.62 V while the negative output peak takes the node to 0.65 V. vbnc is now
+0.13 V lower, in the shared line and in each switched line.
+
 ## Bias
 
 **vbase and vspan buffers unstable at first.** The first cut had 11 and 17 degrees of phase margin.
@@ -119,17 +130,19 @@ with a four-unit PMOS branch brought the restart to 0.9 to 2.3 us.
 sit in moderate inversion. R_B is now about 97 kohm.
 
 **vbase replica error at the corners.** The replica current follows the unit current (0.71 to 1.54
-times typical), so vbase misses the load's own V_com + V_t by -1, -13 and +25 mV at typical,
-slow_cold and fast_hot. At fast_hot that is about a sixth of the lowest tap overdrive. Not fixed yet.
+times typical), so vbase missed the load's own V_com + V_t by -1, -13 and +25 mV at typical,
+slow_cold and fast_hot. The replica now copies M1 at its own density and M_t at a density where V_GS
+meets the model's threshold at every corner, and the vbase buffer's sink has five units:
+-2.8, -0.5 and -8.8 mV (tb/blocks/bias_levels.sp).
 
-**VCM noise at the output.** V_CM is the generator current through an rppd into a diode, so the
-generator's current noise reaches OUT one to one: about 430 uV rms over 1 kHz to 1 MHz at typical,
-380 at slow_cold and 510 at fast_hot (tb/blocks/vcm_noise.sp). A variant that fed the reference
-branch from a copy of vbp filtered by 32 Mohm and 20 pF, with timers that short the filter for the
-first microseconds after release, gave 34, 29 and 44 uV and kept every reference bench within its
-limit. It was not adopted, because with it ngspice found no operating point for the whole macro even
-at typical, and the transient fallback left the filter's 640 us node unsettled, so every step bench
-saw OUT drifting before the step. It also adds about 31,000 um2 of capacitor. Not fixed yet.
+**VCM noise at the output.** V_CM was the generator current through an rppd into a diode, so the
+generator's current noise reached OUT one to one: about 430 uV rms over 1 kHz to 1 MHz at typical,
+380 at slow_cold and 510 at fast_hot (tb/blocks/vcm_noise.sp). A first filtered variant (32 Mohm
+and 20 pF on the reference branch's bias) was not adopted, because with it ngspice found no
+operating point for the whole macro. The buffer now reads the reference through a 30 Mohm rhigh and
+20 pF, shorted by a timer for a few microseconds after release, and has a larger input pair: 92,
+84 and 106 uV. That is still above the 60 uV that the noise budget allows this path, because the
+generator's flicker noise passes the filter when hot and the buffer adds about 60 uV of its own.
 
 **Reference filter charged from 1 uA.** With the V_CM reference filtered by 30 Mohm and 20 pF,
 V_CM sat at 0.25 V for tens of microseconds after a power-down release. A 16-fold copy of the
