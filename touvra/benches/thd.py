@@ -2,6 +2,7 @@
 
 The step runs of the search also give the shape error at those two codes."""
 
+import os
 import sys
 
 from ..ideal import gain_peak, gain_peak_frequency
@@ -16,6 +17,8 @@ TARGETS = {"4us": 4e-6, "20us": 20e-6}
 
 
 def main():
+    sample = os.environ.get("SIGNOFF_SEED", "0").strip() or "0"
+    sample = "" if sample == "0" else sample
     try:
         macro = Macro()
         for label, target in TARGETS.items():
@@ -31,7 +34,10 @@ def main():
                   f"input {amplitude * 1e3:.1f} mV peak differential, "
                   f"output {result.fundamental * 1e3:.1f} mV peak")
             print(f"thd_{label}_pct = {result.thd_pct:.4f}")
-            print(f"shape_{label}_pct = {macro.shape(code).error_pct:.3f}")
+            if sample:
+                print(f"shape at the {label} code not run in mismatch sample {sample}: no row judges it")
+            else:
+                print(f"shape_{label}_pct = {macro.shape(code).error_pct:.3f}")
         print(f"step runs for the search {len(macro.peaks)}, simulations {macro.runs}")
     except (MeasurementError, SimulationError) as error:
         print(f"thd: {error}", file=sys.stderr)
