@@ -44,7 +44,7 @@ Findings of the first review
        0.75u/3u and the eight taps run from 453 to 768 mV above vbase at typical, 0.445 to 0.756 V
        of overdrive by the model's threshold (tb/review/gm_tune.sp at typical). R = 600 kohm, 16
        times R_eff at the lowest tap.
-     - thd bench, code nearest 4 us: 0.50 % (typical), 0.93 % (slow_cold), 0.88 % (fast_hot). The load itself stays linear (0.02 to 0.05 %
+     - thd bench, code nearest 4 us: 0.46 % (typical), 0.87 % (slow_cold), 0.94 % (fast_hot) in the sign-off run of .ci/run. The load itself stays linear (0.02 to 0.05 %
        at 0.5 V input in a block run); the copies reading it now set the THD (R20 below).
      - shown at every corner
    * - R4
@@ -58,9 +58,10 @@ Findings of the first review
      - steps and seams shown at the span edges
    * - R5
      - Code 0 at 3.0 us with M = 7.6 at fast_hot gave 18.8 us at code 31.
-     - Code 0 at 2.8 us and code 31 at 31 us at typical, a range of 11.
-     - step bench: code 0 at 3.86 us (slow_cold), code 31 at 22.2 us (fast_hot).
-     - shown, with 3.4 % and 11 % of margin
+     - Code 0 at 2.7 us and code 31 at 30 us at typical, a range of 11.
+     - step bench in the sign-off run of .ci/run: code 0 at 3.74 us (slow_cold), code 31 at 21.2 us
+       (fast_hot).
+     - shown, with 6.5 % and 6 % of margin
    * - R6
      - Sizing from R_d' = R_d + 1/g_m3 made gm 1.67 times high.
      - R_d 266 kohm (as simulated) with 1/g_m3 near 16 kohm, R_d' = R_d/2 + 1/g_m3 of 149 kohm
@@ -76,7 +77,8 @@ Findings of the first review
    * - R8
      - At code 31, fast_hot, the output devices keep their bias while gm falls ninefold.
      - Four spans (R12, R21), 10 pF floating node capacitors, rppd-degenerated output mirrors.
-     - make noise-groups: 666 and 665 uV at codes 0 and 31 at fast_hot (limit 400 uV). The analysis
+     - noise bench: 669 uV at code 7 at fast_hot (limit 400 uV); make noise-groups: 666 and 665 uV at
+       codes 0 and 31 there. The analysis
        by device group is in doc/noise.md.
      - fails, listed in signoff/pending
    * - R9
@@ -159,13 +161,14 @@ Findings of the review of the first whole circuit
        typical, slow_cold and fast_hot (tb/blocks/bias_levels.sp). Because the triode conductance
        extrapolates to zero 84 mV above that threshold at slow_cold and 18 mV below it at fast_hot,
        the string's bottom segment is half rhigh, which holds the seams together over the corners.
-     - step bench, row seams: 1.044 to 1.060 (typical), 1.069 to 1.081 (slow_cold), 1.034 to
-       1.056 (fast_hot)
+     - step bench, row seams, in the sign-off run of .ci/run: 1.045 to 1.062 (typical), 1.067 to
+       1.081 (slow_cold), 1.035 to 1.059 (fast_hot)
    * - R13
      - Noise 1537 uV at code 31 and 834 uV at code 0 (typical), 1737 uV at fast_hot.
      - high
      - Four spans, bleed sinks, degenerated tails, a filtered V_CM reference. The row is not met:
-       666 and 665 uV at codes 0 and 31 at fast_hot (make noise-groups). doc/noise.md gives the
+       669 uV at code 7 at fast_hot in the noise bench, 666 and 665 uV at codes 0 and 31 (make
+       noise-groups). doc/noise.md gives the
        breakdown of both circuits and the three recorded attempts.
      - noise bench; doc/noise.md
    * - R19
@@ -200,7 +203,7 @@ Findings of the review of the first whole circuit
        load; a phase-lead capacitor across R_d, sized from each transconductor's output weights,
        cancels the load pole. The always-on group has no extra length (doc/noise.md says what it
        would buy at code 31).
-     - thd bench, row shape_4us: 1.98 % (typical), 1.42 % (slow_cold), 5.64 % (fast_hot)
+     - thd bench, row shape_4us: 2.21 % (typical), 1.60 % (slow_cold), 6.26 % (fast_hot) in the sign-off run of .ci/run
    * - R23
      - The supply bench ran at code 16, a cheap span.
      - medium

@@ -1,4 +1,4 @@
-Touvra output noise at every tune code, 1 kHz to 1 MHz
+Touvra output noise at the span edges, 1 kHz to 1 MHz
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -48,36 +48,30 @@ xdut vdda vddd 0 inp inn out vcm pd tune0 tune1 tune2 tune3 tune4 touvra
 cadc out 0 2p
 cvcm vcm 0 10p
 
+* within a span the noise is lowest at the middle taps and highest at the edges (every code at
+* typical and fast_hot in a sign-off run of the 32-code sweep), so the eight edge codes give the
+* worst code at a quarter of the run time
 .control
 set num_threads=1
 let worst = 0
 let worstcode = -1
-foreach b4 0 1
-  foreach b3 0 1
-    foreach b2 0 1
-      foreach b1 0 1
-        foreach b0 0 1
-          let level = $b4*const.vcore
-          alter vt4 dc = $&level
-          let level = $b3*const.vcore
-          alter vt3 dc = $&level
-          let level = $b2*const.vcore
-          alter vt2 dc = $&level
-          let level = $b1*const.vcore
-          alter vt1 dc = $&level
-          let level = $b0*const.vcore
-          alter vt0 dc = $&level
-          noise v(out) vip dec 20 1k 1meg
-          let code = 16*$b4 + 8*$b3 + 4*$b2 + 2*$b1 + $b0
-          let vn = onoise_total*1e6
-          echo "code $&code: $&vn uV rms"
-          if vn > const.worst
-            let const.worst = vn
-            let const.worstcode = code
-          end
-        end
-      end
-    end
+foreach code 0 7 8 15 16 23 24 31
+  let b0 = ($code - 2*floor($code/2))*const.vcore
+  let b1 = (floor($code/2) - 2*floor($code/4))*const.vcore
+  let b2 = (floor($code/4) - 2*floor($code/8))*const.vcore
+  let b3 = (floor($code/8) - 2*floor($code/16))*const.vcore
+  let b4 = floor($code/16)*const.vcore
+  alter vt0 dc = $&b0
+  alter vt1 dc = $&b1
+  alter vt2 dc = $&b2
+  alter vt3 dc = $&b3
+  alter vt4 dc = $&b4
+  noise v(out) vip dec 20 1k 1meg
+  let vn = onoise_total*1e6
+  echo "code $code: $&vn uV rms"
+  if vn > const.worst
+    let const.worst = vn
+    let const.worstcode = $code
   end
 end
 setplot const

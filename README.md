@@ -2,7 +2,7 @@
 
 Touvra is a tunable pulse-shaping filter macro for a barcode-scanner microcontroller on IHP SG13G2.
 It is a fifth-order, fully differential gm-C filter whose step response peaks at a time set by five
-static tune pins, from about 3 us to about 28 us at typical. It sits between a photodiode amplifier
+static tune pins, from about 2.8 us to about 31 us at typical. It sits between a photodiode amplifier
 and the ADC, and it implements
 
 H(s) = s (1513.6 - 76.52 s + 38.45 s^2) / (1681.8 + 1484.5 s + 581.9 s^2 + 128.6 s^3 + 16.4 s^4 + s^5)
@@ -57,35 +57,41 @@ and cap_cmim. No layout exists yet.
 
 ## Results
 
-The figures below come from `signoff run signoff/touvra.toml` (run by `.ci/run` in a fresh clone of
-this repository), which simulates the schematic of the whole macro, or the blocks named by each
-bench, at each corner. Corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C, resistors
-and capacitors wcs) and fast_hot (ff, 3.6 V, 125 C, bcs). Every row that is not met is in
-`signoff/pending` with its figure and reason.
+The figures below come from `signoff run signoff/touvra.toml`, run by `.ci/run` in a fresh clone of
+this repository (`CI=true HOME=$(mktemp -d) bash .ci/run`), which simulates the schematic of the
+whole macro, or the blocks named by each bench, at each corner. Corners are typical (tt, 3.3 V,
+27 C), slow_cold (ss, 2.7 V, -40 C, resistors and capacitors wcs) and fast_hot (ff, 3.6 V, 125 C,
+bcs). That run still swept the noise bench over all 32 codes; the bench now runs the eight
+span-edge codes, where every corner's worst code lay.
+Every row that is not met is in `signoff/pending` with its figure and reason.
 
 | row | limit | typical | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
-| shape error at code 16 (function) | 10 % | 1.62 % | 1.55 % | 1.78 % | step |
-| peak time at code 0 | at most 4 us | 3.12 us | 3.80 us | 2.51 us | step |
-| peak time at code 31 | at least 20 us | 27.6 us | 35.1 us | 20.5 us | step |
-| shape error, code nearest 4 us (project row) | 10 % | 5.78 % | 7.29 % | 4.57 % | thd |
-| shape error, code nearest 20 us (project row) | 10 % | 1.13 % | 0.84 % | 1.68 % | thd |
-| THD, code nearest 4 us, 1 Vpp | 1 % | 0.35 % | 0.93 % | 0.08 % | thd |
-| THD, code nearest 20 us, 1 Vpp | 1 % | 0.10 % | 0.14 % | 0.12 % | thd |
-| output noise, 1 kHz to 1 MHz, worst code | 400 uV | 1537 uV | 1353 uV | 1737 uV | noise |
-| supply current | 500 uA | 470 uA | | | supply |
-| power-down current | 2 uA | 0.002 uA | no figure | 0.059 uA | powerdown |
-| wake-up at the 4 us code | 60 us | no figure | no figure | 11.0 us | wakeup |
-| output amplifier phase margin | 45 deg | 78.2 deg | 77.1 deg | 79.6 deg | buffer_loop |
-| common-mode loops, worst node pair | 45 deg | 71.5 deg | 71.7 deg | 70.3 deg | cm_loop |
-| reference buffers, worst | 45 deg | 68.3 deg | 72.5 deg | 58.2 deg | ref_loop |
+| shape error at code 16 (function) | 10 % | 4.90 % | 3.09 % | 8.13 % | step |
+| peak time at code 0 | at most 4 us | 2.73 us | 3.74 us | 1.91 us | step |
+| peak time at code 31 | at least 20 us | 30.1 us | 40.4 us | 21.2 us | step |
+| seams, slower over faster peak time (project row) | 1.00 to 1.10 | 1.045 to 1.062 | 1.067 to 1.081 | 1.035 to 1.059 | step |
+| shape error, code nearest 4 us (project row) | 10 % | 2.21 % | 1.60 % | 6.26 % | thd |
+| shape error, code nearest 20 us (project row) | 10 % | 3.48 % | 1.31 % | 2.70 % | thd |
+| THD, code nearest 4 us, 1 Vpp | 1 % | 0.46 % | 0.87 % | 0.94 % | thd |
+| THD, code nearest 20 us, 1 Vpp | 1 % | 0.50 % | 0.26 % | 0.35 % | thd |
+| output noise, 1 kHz to 1 MHz, worst code | 400 uV | 579 uV (code 31) | 517 uV (code 31) | 669 uV (code 7) | noise |
+| supply current at code 0 | 500 uA | 492.1 uA | | | supply |
+| power-down current | 2 uA | 0.002 uA | 0.002 uA | 0.062 uA | powerdown |
+| wake-up at the 4 us code | 60 us | no figure | no figure | no figure | wakeup |
+| output amplifier phase margin | 45 deg | 78.3 deg | 77.2 deg | 79.7 deg | buffer_loop |
+| common-mode loops, worst node pair | 45 deg | 72.6 deg | 72.6 deg | 71.4 deg | cm_loop |
+| reference buffers, worst | 45 deg | 71.2 deg | 71.5 deg | 61.8 deg | ref_loop |
 | bias start-up after a 1 ms supply ramp | 20 us | 0 us | 0 us | 0 us | bias_startup |
 
-Under fixed-seed mismatch (10 samples at typical), THD at the code nearest 4 us stayed between
-0.28 % and 0.61 % in the nine samples that gave a figure; at the code nearest 20 us two of them
-gave 1.19 % and 1.53 %. Noise, wake-up, power-down at slow_cold and the mismatch rows are on the pending list. The
-bias start-up reads 0 us because the generator is within 5 % of its final current before the ramp
-ends.
+`make noise-groups` gives 534 and 579 uV at codes 0 and 31 at typical, 450
+and 517 uV at slow_cold, 666 and 665 uV at fast_hot, and `doc/noise.md` breaks them down by device
+group. The noise row, wake-up and the mismatch rows are on the pending list. Wake-up stops in
+ngspice at the power-down release at every corner of the sign-off run; one earlier run at typical
+gave 10.0 us. Under fixed-seed mismatch (10 samples at typical) four samples give no THD figure,
+because ngspice finds no operating point for one of their step runs, and three exceed 1 % at the
+code nearest 4 us (1.04 to 1.35 %). The bias start-up reads 0 us because the generator is within 5 %
+of its final current before the ramp ends.
 
 The model rows (coverage of 4 to 20 us, peak flatness, model agreement) wait for the error and noise
 model and are listed as not built. So are the layout of biquad A, its configuration of kind analog,
@@ -93,7 +99,8 @@ the DAC-tap fault and the layout fault.
 
 ![Step response at typical](doc/step_typical.png)
 
-`doc/step_typical.png` is generated by `make plot` from the step bench at typical (schematic). The
+`doc/step_typical.png` is generated by `python3 -m touvra.plot step` (what `make plot` runs) from the
+step bench's records at typical in the sign-off run above (schematic). The
 dashed lines are the ideal H(s), time-scaled to each code's peak time and scaled to its peak.
 
 ## Sign-off
@@ -135,3 +142,5 @@ total within 2 %.
 
 - `doc/design_review.rst`: the design review's findings, their fixes and the runs that show them.
 - `doc/failures.md`: design failures met and their fixes.
+- `doc/noise.md`: the output noise by device group, for the first circuit and the present one, and
+  why the noise row is not met.

@@ -105,4 +105,6 @@ which alone gives about 436 uV, so their totals are also given without the bias 
    498 and 486 uV at typical and failed THD at slow_cold (1.09 %).
 
 The row stays pending with its best figure, the present circuit's worst code and corner from the
-noise bench.
+noise bench: 669 uV at code 7 at fast_hot (579 uV at code 31 at typical, 517 uV at code 31 at
+slow_cold), from the 32-code sweep of the sign-off run. Within each span the noise is highest at
+the edge taps, so the noise bench now runs only the eight span-edge codes.
