@@ -112,6 +112,15 @@ width), with the span raised by 7 % to keep the peak times; both lower the first
 cascode sources near 0.62 V while the negative output peak takes the node to 0.65 V. vbnc is now
 0.13 V lower, in the shared line and in each switched line.
 
+**Noise row missed after three attempts.** The output noise stays above 400 uV at every corner.
+The attempts, with their figures at codes 0 and 31 from `make noise-groups`, are: copies at a quarter
+of the density with the first-stage gain at 0.35 (586 and 601 uV at typical, rejected for THD);
+the same with 12 uA tails and a longer always-on group (573 and 573 uV, 4.2 % THD at slow_cold);
+the present circuit (534 and 579 uV at typical, 666 and 665 uV at fast_hot; worst code in the noise
+bench 669 uV at fast_hot). The cause is the input stage at code 0 and the always-on copies at code
+31, bounded by the supply and THD rows; `doc/noise.md` gives the analysis. No fix within those rows
+was found, and the row stays pending.
+
 ## Bias
 
 **vbase and vspan buffers unstable at first.** The first cut had 11 and 17 degrees of phase margin.
