@@ -1,18 +1,18 @@
-.subckt biquad_b n2p n2n n4p n4n n5p n5n vtune vbpt vbns vbpc vbpc1 vbpc2 vbpc3 vbn vbnc vbnc1 vbnc2 vbnc3 vcm vdd vss
+.subckt biquad_b n2p n2n n4p n4n n5p n5n vtune vbpt vbns vbpc vbpc1 vbpc2 vbpc3 vbn vbnc vbnc1 vbnc2 vbnc3 vcm pdb vdd vss
 
 * node n2
 xc2a n2p n2n cap_cmim w=57.7u l=57.7u
 xc2b n2n n2p cap_cmim w=57.7u l=57.7u
 xg2p n2p vss cap_cmim w=18.3u l=18.3u
 xg2n n2n vss cap_cmim w=18.3u l=18.3u
-xcm2 n2p n2n vcm vbn vdd vss cm_reg
+xcm2 n2p n2n vcm vbn pdb vdd vss cm_reg
 
 * node n3
 xc3a n3p n3n cap_cmim w=57.7u l=57.7u
 xc3b n3n n3p cap_cmim w=57.7u l=57.7u
 xg3p n3p vss cap_cmim w=18.3u l=18.3u
 xg3n n3n vss cap_cmim w=18.3u l=18.3u
-xcm3 n3p n3n vcm vbn vdd vss cm_reg
+xcm3 n3p n3n vcm vbn pdb vdd vss cm_reg
 
 * t2 reads n2
 xt2 n2p n2n d2p d2n vtune vbpt vbns vdd vss gm_in cd=0.32p

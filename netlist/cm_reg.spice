@@ -1,4 +1,4 @@
-.subckt cm_reg p n vcm vbn vdd vss
+.subckt cm_reg p n vcm vbn pdb vdd vss
 
 * local pmos reference
 xref rg vbn vss vss sg13_hv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u ; one nmos unit, 1 uA
@@ -7,19 +7,31 @@ xdio rg rg vdd vdd sg13_hv_pmos w=4u l=8u ng=1 ad=1.16p as=1.16p pd=8.6u ps=8.6u
 * sense pairs, tails of 1 uA
 xtl1 s1 rg vdd vdd sg13_hv_pmos w=4u l=8u ng=1 ad=1.16p as=1.16p pd=8.6u ps=8.6u
 xtl2 s2 rg vdd vdd sg13_hv_pmos w=4u l=8u ng=1 ad=1.16p as=1.16p pd=8.6u ps=8.6u
-xsa vss p s1 vdd sg13_hv_pmos w=2u l=8u ng=1 ad=0.58p as=0.58p pd=4.6u ps=4.6u ; long, so the full correction range comes with a lower loop bandwidth
-xra y vcm s1 vdd sg13_hv_pmos w=2u l=8u ng=1 ad=0.58p as=0.58p pd=4.6u ps=4.6u
-xsb vss n s2 vdd sg13_hv_pmos w=2u l=8u ng=1 ad=0.58p as=0.58p pd=4.6u ps=4.6u
-xrb y vcm s2 vdd sg13_hv_pmos w=2u l=8u ng=1 ad=0.58p as=0.58p pd=4.6u ps=4.6u
+xsa x p s1 vdd sg13_hv_pmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.6u ps=8.6u ; near weak inversion, so the mirror offsets below refer to a few mV
+xra y vcm s1 vdd sg13_hv_pmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.6u ps=8.6u
+xsb x n s2 vdd sg13_hv_pmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.6u ps=8.6u
+xrb y vcm s2 vdd sg13_hv_pmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.6u ps=8.6u
 
-* correction into the nodes
+* proportional path, sinks into the nodes
 xdy y y vss vss sg13_hv_nmos w=2u l=8u ng=1 ad=0.58p as=0.58p pd=4.6u ps=4.6u ; 1 uA at balance
 xkp pm y vss vss sg13_hv_nmos w=4u l=8u ng=1 ad=1.16p as=1.16p pd=8.6u ps=8.6u ; 1 uA at balance, up to 2 uA
 xkp2 p y pm vss sg13_hv_nmos w=4u l=8u ng=1 ad=1.16p as=1.16p pd=8.6u ps=8.6u ; stacked for output resistance
 xkn nm y vss vss sg13_hv_nmos w=4u l=8u ng=1 ad=1.16p as=1.16p pd=8.6u ps=8.6u
 xkn2 n y nm vss sg13_hv_nmos w=4u l=8u ng=1 ad=1.16p as=1.16p pd=8.6u ps=8.6u
-xsp1 qp rg vdd vdd sg13_hv_pmos w=8u l=8u ng=1 ad=2.32p as=2.32p pd=16.6u ps=16.6u ; 1 uA, cancels the sink at balance
-xsp2 p rg qp vdd sg13_hv_pmos w=8u l=8u ng=1 ad=2.32p as=2.32p pd=16.6u ps=16.6u
-xsn1 qn rg vdd vdd sg13_hv_pmos w=8u l=8u ng=1 ad=2.32p as=2.32p pd=16.6u ps=16.6u
-xsn2 n rg qn vdd sg13_hv_pmos w=8u l=8u ng=1 ad=2.32p as=2.32p pd=16.6u ps=16.6u
+
+* integral path
+* z integrates the difference between the sense current at x and a copy of the tail unit, so at
+* dc the sense pairs balance and the node current mismatch leaves no common-mode error. The
+* degenerated sources keep the integrator's gain a fifth of the proportional loop's crossover
+xdx x x vss vss sg13_hv_nmos w=2u l=8u ng=1 ad=0.58p as=0.58p pd=4.6u ps=4.6u ; 1 uA at balance
+xzx z x vss vss sg13_hv_nmos w=2u l=8u ng=1 ad=0.58p as=0.58p pd=4.6u ps=4.6u
+xzr z rg vdd vdd sg13_hv_pmos w=4u l=8u ng=1 ad=1.16p as=1.16p pd=8.6u ps=8.6u ; tail unit
+xcz z vdd cap_cmim w=36.5u l=36.5u ; 2 pf
+xzoff z pdb vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; holds the sources off in power-down
+
+* node sources, 1 uA at balance
+xrsp vdd qp vdd rhigh w=0.5u l=154.3u b=0 ; 500 kohm, 0.5 V at 1 uA
+xsp qp z p vdd sg13_hv_pmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.6u ps=8.6u
+xrsn vdd qn vdd rhigh w=0.5u l=154.3u b=0
+xsn qn z n vdd sg13_hv_pmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.6u ps=8.6u
 .ends cm_reg

@@ -12,8 +12,9 @@ xlt4 TUNE4 t4 t4b VDDD VDDA VSS level_shift
 xbias pdh pdhb t3 t3b t4 t4b vbp vbpc vbn vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vbpt vbns VCM vbase vspan VDDA VSS bias
 xdac t0 t0b t1 t1b t2 t2b pdh pdhb vbase vspan vtune VDDA VSS tune_dac
 
-* filter
-xfilter INP INN n5p n5n vtune vbpt vbns vbpc vbpc1 vbpc2 vbpc3 vbn vbnc vbnc1 vbnc2 vbnc3 VCM VDDA VSS filter
+* filter, held until the tune references settle
+xen pdh vbp vbnc vbnc1 vbnc2 vbnc3 fbnc fbnc1 fbnc2 fbnc3 VDDA VSS enable
+xfilter INP INN n5p n5n vtune vbpt vbns vbpc vbpc1 vbpc2 vbpc3 vbn fbnc fbnc1 fbnc2 fbnc3 VCM pdhb VDDA VSS filter
 
 * output stage
 xbuf n5p n5n VCM sump sumn OUT vbp VDDA VSS out_buf

@@ -50,7 +50,7 @@ ii1p 0 n1p dc 0 ac {inj}
 ii1n 0 n1n dc 0 ac {inj}
 ir1p 0 c1p dc 0 ac {1-inj}
 ir1n 0 c1n dc 0 ac {1-inj}
-xcm1 c1p c1n vcm vbn vdd 0 cm_reg
+xcm1 c1p c1n vcm vbn pdb vdd 0 cm_reg
 
 * n2: t1, t2 damping and t3 write, t2 reads
 xk2 n2p n2n 0 env_caps
@@ -64,7 +64,7 @@ ii2p 0 n2p dc 0 ac {inj}
 ii2n 0 n2n dc 0 ac {inj}
 ir2p 0 c2p dc 0 ac {1-inj}
 ir2n 0 c2n dc 0 ac {1-inj}
-xcm2 c2p c2n vcm vbn vdd 0 cm_reg
+xcm2 c2p c2n vcm vbn pdb vdd 0 cm_reg
 
 * n3: t2 writes, t3 reads
 xk3 n3p n3n 0 env_caps
@@ -76,7 +76,7 @@ ii3p 0 n3p dc 0 ac {inj}
 ii3n 0 n3n dc 0 ac {inj}
 ir3p 0 c3p dc 0 ac {1-inj}
 ir3n 0 c3n dc 0 ac {1-inj}
-xcm3 c3p c3n vcm vbn vdd 0 cm_reg
+xcm3 c3p c3n vcm vbn pdb vdd 0 cm_reg
 
 * n4: t2 and t5 write, t4 reads
 xk4 n4p n4n 0 env_caps
@@ -89,7 +89,7 @@ ii4p 0 n4p dc 0 ac {inj}
 ii4n 0 n4n dc 0 ac {inj}
 ir4p 0 c4p dc 0 ac {1-inj}
 ir4n 0 c4n dc 0 ac {1-inj}
-xcm4 c4p c4n vcm vbn vdd 0 cm_reg
+xcm4 c4p c4n vcm vbn pdb vdd 0 cm_reg
 
 * n5: t1, t2, t3, t4 and t5 damping write, t5 and the output stage read
 xk5 n5p n5n 0 env_caps
@@ -108,7 +108,7 @@ ii5p 0 n5p dc 0 ac {inj}
 ii5n 0 n5n dc 0 ac {inj}
 ir5p 0 c5p dc 0 ac {1-inj}
 ir5n 0 c5n dc 0 ac {1-inj}
-xcm5 c5p c5n vcm vbn vdd 0 cm_reg
+xcm5 c5p c5n vcm vbn pdb vdd 0 cm_reg
 
 .control
 set num_threads=1

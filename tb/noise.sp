@@ -8,6 +8,7 @@ Touvra output noise at the span edges, 1 kHz to 1 MHz
 .include netlist/bias.spice
 .include netlist/level_shift.spice
 .include netlist/tune_dac.spice
+.include netlist/enable.spice
 .include netlist/opamp2.spice
 .include netlist/out_buf.spice
 .include netlist/section1.spice

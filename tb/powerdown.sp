@@ -8,6 +8,7 @@ Touvra power-down current of both supplies
 .include netlist/bias.spice
 .include netlist/level_shift.spice
 .include netlist/tune_dac.spice
+.include netlist/enable.spice
 .include netlist/opamp2.spice
 .include netlist/out_buf.spice
 .include netlist/section1.spice
@@ -49,7 +50,8 @@ cvcm vcm 0 10p
 .control
 set num_threads=1
 save vdda#branch vddd#branch
-tran 100n 60u uic
+* a maximum step of a few ns through the supply ramp, where a long one stops ngspice
+tran 1n 60u 0 4n uic
 meas tran ia avg i(vdda) from=50u to=60u
 meas tran id avg i(vddd) from=50u to=60u
 let ipd = -(ia + id)*1e6

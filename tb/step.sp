@@ -8,6 +8,7 @@ Touvra step response at the span edges, codes 0, 7, 8, 15, 16, 23, 24 and 31
 .include netlist/bias.spice
 .include netlist/level_shift.spice
 .include netlist/tune_dac.spice
+.include netlist/enable.spice
 .include netlist/opamp2.spice
 .include netlist/out_buf.spice
 .include netlist/section1.spice

@@ -1,5 +1,5 @@
 from .ideal import RationalFilter, TOUVRA, step_response
-from .measure import pick_worst, shape_error, step_peak, thd, wake_up_time
+from .measure import node_levels, pick_worst, shape_error, step_peak, thd, wake_up_time
 from .waveform import MeasurementError, Record, check_trace, read_wrdata
 
 __all__ = [
@@ -8,6 +8,7 @@ __all__ = [
     "Record",
     "TOUVRA",
     "check_trace",
+    "node_levels",
     "pick_worst",
     "read_wrdata",
     "shape_error",

@@ -36,6 +36,12 @@ class WakeUp:
 
 
 @dataclass(frozen=True)
+class NodeLevels:
+    common_mode: float
+    room: float
+
+
+@dataclass(frozen=True)
 class Worst:
     value: float
     index: int
@@ -213,6 +219,39 @@ def thd(time, value, frequency, periods, harmonics=9, max_residual=0.01):
 
     distortion = np.sqrt(np.sum(amplitudes[1:] ** 2)) / fundamental * 100
     return Distortion(float(distortion), float(fundamental), amplitudes[1:], float(residual * 100))
+
+
+def node_levels(time, positive, negative, reference, cascode_source, start):
+    """Common mode of a node pair against its reference, and the node's lowest room over a cascode.
+
+    The common mode is the time-weighted mean of (positive + negative) / 2 minus the reference
+    from ``start`` on. The room is the smallest positive - cascode_source over the same part, the
+    drain-source voltage of the output copy's cascode that writes the positive node.
+    """
+    time, positive = check_trace(time, positive, "node")
+    traces = [positive]
+    for trace, name in ((negative, "negative node"), (reference, "reference"),
+                        (cascode_source, "cascode source")):
+        # a steady reference is expected, so only the size and the values are checked here
+        trace = np.asarray(trace, dtype=float)
+        if trace.shape != time.shape:
+            raise MeasurementError(f"node: {name} has {trace.size} values for {time.size} times")
+        if not np.isfinite(trace).all():
+            raise MeasurementError(f"node: {name} holds a value that is not finite")
+        traces.append(trace)
+    positive, negative, reference, source = traces
+    if not time[0] <= start < time[-1]:
+        raise MeasurementError(
+            f"node: the window from {start:.4g} s lies outside the record "
+            f"({time[0]:.4g} to {time[-1]:.4g} s)")
+    window = time >= start
+    if window.sum() < 2:
+        raise MeasurementError("node: too few points in the window")
+    weights = _trapezoid_weights(time[window])
+    offset = (positive + negative) / 2 - reference
+    common_mode = float(np.sum(weights * offset[window]) / np.sum(weights))
+    room = float(np.min((positive - source)[window]))
+    return NodeLevels(common_mode, room)
 
 
 def wake_up_time(time, value, release, baseline=None, tolerance=5e-3, tail=0.1):

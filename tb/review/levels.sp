@@ -11,6 +11,7 @@ Touvra operating-point levels of the whole macro
 .include netlist/bias.spice
 .include netlist/level_shift.spice
 .include netlist/tune_dac.spice
+.include netlist/enable.spice
 .include netlist/opamp2.spice
 .include netlist/out_buf.spice
 .include netlist/section1.spice

@@ -12,6 +12,7 @@ Touvra output noise by generator at tune codes 0 and 31, 1 kHz to 1 MHz
 .include netlist/bias.spice
 .include netlist/level_shift.spice
 .include netlist/tune_dac.spice
+.include netlist/enable.spice
 .include netlist/opamp2.spice
 .include netlist/out_buf.spice
 .include netlist/section1.spice

@@ -17,6 +17,9 @@ EDGE = 100e-9
 
 SUPPLIES = "vdda vdda 0 {vdd}\nvddd vddd 0 {vdd_core}"
 RAMP = 2e-6
+# ngspice stops on "timestep too small" at a supply ramp or a power-down edge when its maximum
+# step is long, so the wake-up run holds a few nanoseconds from start to end
+EDGE_STEP = 4e-9
 
 
 CODES = 32
@@ -193,14 +196,16 @@ save out inp inn
         """Differential gain scale of the filter at a code, from its step peak."""
         return self.peak_time(code).height / (peak_value() * STEP_SIZE)
 
-    def tone(self, code, frequency, amplitude, settle, periods, max_step):
-        """Sine at the input, differential peak amplitude, and OUT over settle plus periods."""
+    def tone(self, code, frequency, amplitude, settle, periods, max_step, probes=()):
+        """Sine at the input, differential peak amplitude; OUT, then each probe, over settle plus periods."""
         half = amplitude / 2
         stimulus = (f"vip inps 0 sin(0.9 {half:g} {frequency:.9g})\n"
                     f"vin inns 0 sin(0.9 {-half:g} {frequency:.9g})")
         stop = settle + periods / frequency
         output = f"tone_code{code}.txt"
-        control = f"tran {max_step / 4:g} {stop:g} 0 {max_step:g}\nwrdata {output} v(out)"
+        vectors = " ".join(f"v({probe})" for probe in ["out", *probes])
+        saves = f"save {' '.join(probes)}\n" if probes else ""
+        control = f"{saves}tran {max_step / 4:g} {stop:g} 0 {max_step:g}\nwrdata {output} {vectors}"
         deck = self._deck(f"Touvra tone at tune code {code}", stimulus, code, control)
         record, = self.run(f"tone_code{code}", deck, [output])
         return record
@@ -218,7 +223,7 @@ save out inp inn
         stimulus = (f"vip inps 0 pwl(0 0 {RAMP:g} 0.9)\n"
                     f"vin inns 0 pwl(0 0 {RAMP:g} 0.9)")
         output = f"wake_code{code}.txt"
-        control = f"tran {stop / 4000:g} {stop:g} 0 {stop / 1000:g} uic\nwrdata {output} v(out)"
+        control = f"tran {EDGE_STEP / 4:g} {stop:g} 0 {EDGE_STEP:g} uic\nwrdata {output} v(out)"
         deck = self._deck(f"Touvra wake-up at tune code {code}", stimulus, code, control, pd_wave,
                           supplies)
         record, = self.run(f"wake_code{code}", deck, [output])

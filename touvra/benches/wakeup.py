@@ -6,8 +6,8 @@ from ..measure import wake_up_time
 from ..waveform import MeasurementError
 from .macro import EDGE, Macro, SimulationError
 
-RELEASE = 20e-6
-RECORD = 150e-6
+RELEASE = 10e-6
+RECORD = 90e-6
 TOLERANCE = 5e-3
 
 

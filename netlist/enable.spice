@@ -1,0 +1,22 @@
+.subckt enable pd vbp vbnc vbnc1 vbnc2 vbnc3 fbnc fbnc1 fbnc2 fbnc3 vdd vss
+
+* release ramp
+* it starts when vbp conducts. The output copies' cascode lines follow it a threshold below, so
+* they stay at vss until the tune references have reached their taps (about 12 us at typical) and
+* then rise over about 3 us, slowly enough for the pmos mirrors to keep up with the nmos copies.
+* No loop of the filter closes while vtune is still low
+xramp_src ramp vbp vdd vdd sg13_hv_pmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; a quarter unit
+xramp_cap ramp vss cap_cmim w=36.5u l=36.5u ; 2 pf, 0.13 V/us
+xramp_reset ramp pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; switch
+
+* gated cascode lines
+* each pass device follows the ramp, then closes as a switch once the ramp is above its line
+xg0_pass vbnc ramp fbnc vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xg0_off fbnc pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; switch
+xg1_pass vbnc1 ramp fbnc1 vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xg1_off fbnc1 pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xg2_pass vbnc2 ramp fbnc2 vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xg2_off fbnc2 pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xg3_pass vbnc3 ramp fbnc3 vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xg3_off fbnc3 pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+.ends enable
