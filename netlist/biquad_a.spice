@@ -22,4 +22,31 @@ xt4o d4p d4n n5p n5n vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd vss gm_ou
 xt5 n5p n5n d5p d5n vtune vbpt vbns vdd vss gm_in cd=0.17p
 xt5d d5p d5n n5n n5p vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd vss gm_out k=12.56 ; damping 5.146, crossed
 xt5b d5p d5n n4n n4p vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd vss gm_out k=7.37 ; -3.021 into n4, crossed
+
+* wire loads
+* estimates from the planned route, dropped once the block is drawn
+* 0.085 fF/um, minimum-width metal1 over field with fringe, from the kit's Magic rules (metal2 0.073)
+* nodes
+cw_n4p n4p vss 13f ; 150 um
+cw_n4n n4n vss 13f ; 150 um
+cw_n5p n5p vss 15f ; 180 um
+cw_n5n n5n vss 15f ; 180 um
+cw_d4p d4p vss 4.2f ; 50 um
+cw_d4n d4n vss 4.2f ; 50 um
+cw_d5p d5p vss 7.7f ; 90 um
+cw_d5n d5n vss 7.7f ; 90 um
+* lines
+cw_vtune vtune vss 8.5f ; 100 um
+cw_vbpt vbpt vss 8.5f ; 100 um
+cw_vbns vbns vss 8.5f ; 100 um
+cw_vbpc vbpc vss 13f ; 150 um
+cw_vbpc1 vbpc1 vss 13f ; 150 um
+cw_vbpc2 vbpc2 vss 13f ; 150 um
+cw_vbpc3 vbpc3 vss 13f ; 150 um
+cw_vbnc vbnc vss 13f ; 150 um
+cw_vbnc1 vbnc1 vss 13f ; 150 um
+cw_vbnc2 vbnc2 vss 13f ; 150 um
+cw_vbnc3 vbnc3 vss 13f ; 150 um
+cw_vbn vbn vss 8.5f ; 100 um
+cw_vcm vcm vss 8.5f ; 100 um
 .ends biquad_a

@@ -25,4 +25,35 @@ xt2f d2p d2n n5n n5p vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd vss gm_ou
 xt3 n3p n3n d3p d3n vtune vbpt vbns vdd vss gm_in cd=0.25p
 xt3b d3p d3n n2n n2p vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd vss gm_out k=20.39 ; -8.357 into n2, crossed
 xt3f d3p d3n n5n n5p vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd vss gm_out k=21.15 ; s^2 feedforward -8.667, crossed
+
+* wire loads
+* estimates from the planned route, dropped once the block is drawn
+* 0.085 fF/um, minimum-width metal1 over field with fringe, from the kit's Magic rules (metal2 0.073)
+* nodes
+cw_n2p n2p vss 13f ; 150 um
+cw_n2n n2n vss 13f ; 150 um
+cw_n3p n3p vss 13f ; 150 um
+cw_n3n n3n vss 13f ; 150 um
+cw_d2p d2p vss 14f ; 160 um
+cw_d2n d2n vss 14f ; 160 um
+cw_d3p d3p vss 8.5f ; 100 um
+cw_d3n d3n vss 8.5f ; 100 um
+cw_n4p n4p vss 5.1f ; 60 um
+cw_n4n n4n vss 5.1f ; 60 um
+cw_n5p n5p vss 10f ; 120 um
+cw_n5n n5n vss 10f ; 120 um
+* lines
+cw_vtune vtune vss 10f ; 120 um
+cw_vbpt vbpt vss 10f ; 120 um
+cw_vbns vbns vss 10f ; 120 um
+cw_vbpc vbpc vss 19f ; 220 um
+cw_vbpc1 vbpc1 vss 19f ; 220 um
+cw_vbpc2 vbpc2 vss 19f ; 220 um
+cw_vbpc3 vbpc3 vss 19f ; 220 um
+cw_vbnc vbnc vss 19f ; 220 um
+cw_vbnc1 vbnc1 vss 19f ; 220 um
+cw_vbnc2 vbnc2 vss 19f ; 220 um
+cw_vbnc3 vbnc3 vss 19f ; 220 um
+cw_vbn vbn vss 10f ; 120 um
+cw_vcm vcm vss 10f ; 120 um
 .ends biquad_b

@@ -22,4 +22,15 @@ xsp1 qp rg vdd vdd sg13_hv_pmos w=8u l=8u ng=1 ad=2.32p as=2.32p pd=16.6u ps=16.
 xsp2 p rg qp vdd sg13_hv_pmos w=8u l=8u ng=1 ad=2.32p as=2.32p pd=16.6u ps=16.6u
 xsn1 qn rg vdd vdd sg13_hv_pmos w=8u l=8u ng=1 ad=2.32p as=2.32p pd=16.6u ps=16.6u
 xsn2 n rg qn vdd sg13_hv_pmos w=8u l=8u ng=1 ad=2.32p as=2.32p pd=16.6u ps=16.6u
+
+* wire loads
+* estimates from the planned route, dropped once the block is drawn
+* 0.085 fF/um, minimum-width metal1 over field with fringe, from the kit's Magic rules (metal2 0.073)
+cw_p p vss 1.7f ; 20 um
+cw_n n vss 1.7f ; 20 um
+cw_rg rg vss 3.4f ; 40 um
+cw_y y vss 3f ; 35 um
+cw_s1 s1 vss 0.85f ; 10 um
+cw_s2 s2 vss 0.85f ; 10 um
+cw_vcm vcm vss 0.85f ; 10 um
 .ends cm_reg

@@ -45,4 +45,22 @@ xrsb2 pnb vss vss rppd w=1u l=475u b=0
 
 * triode tuning device
 xmt dp vtune dn vss sg13_hv_nmos w=0.75u l=3u ng=1 ad=0.22p as=0.22p pd=2.1u ps=2.1u ; narrow and long, so the lowest tap has near 0.45 v of overdrive
+
+* wire loads
+* estimates from the planned route, dropped once the block is drawn
+* 0.085 fF/um, minimum-width metal1 over field with fringe, from the kit's Magic rules (metal2 0.073)
+cw_dp dp vss 3.4f ; 40 um
+cw_dn dn vss 3.4f ; 40 um
+cw_sa sa vss 3.4f ; 40 um
+cw_sb sb vss 3.4f ; 40 um
+cw_vcom vcom vss 3.4f ; 40 um
+cw_pta pta vss 6.8f ; 80 um
+cw_ptb ptb vss 6.8f ; 80 um
+cw_pna pna vss 2.6f ; 30 um
+cw_pnb pnb vss 2.6f ; 30 um
+cw_inp inp vss 1.7f ; 20 um
+cw_inn inn vss 1.7f ; 20 um
+cw_vbpt vbpt vss 3.4f ; 40 um
+cw_vbns vbns vss 2.6f ; 30 um
+cw_vtune vtune vss 1.3f ; 15 um
 .ends gm_in

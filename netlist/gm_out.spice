@@ -7,6 +7,26 @@ xon dp dn op on ga gb vbpc vbnc vdd vss gm_out_group wk={1.07*k*0.1619} ; always
 xs1 dp dn op on ga gb vbpc1 vbnc1 vdd vss gm_out_group wk={1.07*k*0.4550} ; off from span 1
 xs2 dp dn op on ga gb vbpc2 vbnc2 vdd vss gm_out_group wk={1.07*k*0.2480} ; off from span 2
 xs3 dp dn op on ga gb vbpc3 vbnc3 vdd vss gm_out_group wk={1.07*k*0.1351} ; off in span 3
+
+* wire loads
+* estimates from the planned route, dropped once the block is drawn
+* 0.085 fF/um, minimum-width metal1 over field with fringe, from the kit's Magic rules (metal2 0.073)
+* across the four groups
+cw_dp dp vss {0.085f*(20 + 2.1*k)} ; 20 um plus 2.1 um per unit of k
+cw_dn dn vss {0.085f*(20 + 2.1*k)} ; 20 um plus 2.1 um per unit of k
+cw_op op vss {0.085f*(20 + 2.1*k)} ; 20 um plus 2.1 um per unit of k
+cw_on on vss {0.085f*(20 + 2.1*k)} ; 20 um plus 2.1 um per unit of k
+cw_ga ga vss {0.085f*(20 + 2.1*k)} ; 20 um plus 2.1 um per unit of k
+cw_gb gb vss {0.085f*(20 + 2.1*k)} ; 20 um plus 2.1 um per unit of k
+cw_vbpc vbpc vss {0.085f*(20 + 2.1*k)} ; 20 um plus 2.1 um per unit of k
+cw_vbnc vbnc vss {0.085f*(20 + 2.1*k)} ; 20 um plus 2.1 um per unit of k
+* feeds of the switched groups
+cw_vbpc1 vbpc1 vss 0.85f ; 10 um
+cw_vbpc2 vbpc2 vss 0.85f ; 10 um
+cw_vbpc3 vbpc3 vss 0.85f ; 10 um
+cw_vbnc1 vbnc1 vss 0.85f ; 10 um
+cw_vbnc2 vbnc2 vss 0.85f ; 10 um
+cw_vbnc3 vbnc3 vss 0.85f ; 10 um
 .ends gm_out
 
 * one group of both halves; its cascode gates switch it
@@ -41,4 +61,27 @@ xrob1 vdd pob vdd rppd w=0.5u l={460u/wk} b=0
 xrob2 vdd pob vdd rppd w=0.5u l={460u/wk} b=0
 xpob rb gb pob vdd sg13_hv_pmos w={4u*wk} l=2u ng=2 ad={1.16p*wk} as={1.16p*wk} pd={8u*wk+1.2u} ps={8u*wk+1.2u}
 xpocb on vbpc rb vdd sg13_hv_pmos w={4u*wk} l=1u ng=2 ad={1.16p*wk} as={1.16p*wk} pd={8u*wk+1.2u} ps={8u*wk+1.2u}
+
+* wire loads
+* estimates from the planned route, dropped once the block is drawn
+cw_dp dp vss {0.085f*(5 + 1.5*wk)} ; 5 um plus 1.5 um per unit of wk
+cw_dn dn vss {0.085f*(5 + 1.5*wk)} ; 5 um plus 1.5 um per unit of wk
+cw_op op vss {0.085f*(15 + 2*wk)} ; 15 um plus 2 um per unit of wk
+cw_on on vss {0.085f*(15 + 2*wk)} ; 15 um plus 2 um per unit of wk
+cw_ga ga vss {0.085f*(15 + 3*wk)} ; 15 um plus 3 um per unit of wk
+cw_gb gb vss {0.085f*(15 + 3*wk)} ; 15 um plus 3 um per unit of wk
+cw_vbpc vbpc vss {0.085f*(10 + 4*wk)} ; 10 um plus 4 um per unit of wk
+cw_vbnc vbnc vss {0.085f*(10 + 3*wk)} ; 10 um plus 3 um per unit of wk
+cw_xa xa vss {0.085f*(2 + 1.5*wk)} ; 2 um plus 1.5 um per unit of wk
+cw_xb xb vss {0.085f*(2 + 1.5*wk)} ; 2 um plus 1.5 um per unit of wk
+cw_ya ya vss {0.085f*(2 + 0.75*wk)} ; 2 um plus 0.75 um per unit of wk
+cw_yb yb vss {0.085f*(2 + 0.75*wk)} ; 2 um plus 0.75 um per unit of wk
+cw_qa qa vss {0.085f*(2 + 1*wk)} ; 2 um plus 1 um per unit of wk
+cw_qb qb vss {0.085f*(2 + 1*wk)} ; 2 um plus 1 um per unit of wk
+cw_ra ra vss {0.085f*(2 + 2*wk)} ; 2 um plus 2 um per unit of wk
+cw_rb rb vss {0.085f*(2 + 2*wk)} ; 2 um plus 2 um per unit of wk
+cw_pda pda vss {0.085f*(5 + 1*wk)} ; 5 um plus 1 um per unit of wk
+cw_pdb pdb vss {0.085f*(5 + 1*wk)} ; 5 um plus 1 um per unit of wk
+cw_poa poa vss {0.085f*(8 + 2*wk)} ; 8 um plus 2 um per unit of wk
+cw_pob pob vss {0.085f*(8 + 2*wk)} ; 8 um plus 2 um per unit of wk
 .ends gm_out_group

@@ -27,4 +27,19 @@ xcc zero out cap_cmim w=36u l=36u ; 1.95 pF, loop crossover 4 to 7 mhz with the 
 xoffm mir pdb vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; off in operation
 xofff first pdb vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; holds xm6 off
 
+* wire loads
+* estimates from the planned route, dropped once the block is drawn
+* 0.085 fF/um, minimum-width metal1 over field with fringe, from the kit's Magic rules (metal2 0.073)
+cw_inp inp vss 1.3f ; 15 um
+cw_inn inn vss 1.3f ; 15 um
+cw_tail tail vss 1.3f ; 15 um
+cw_mir mir vss 2.6f ; 30 um
+cw_first first vss 3.4f ; 40 um
+cw_zero zero vss 1.3f ; 15 um
+cw_out out vss 2.6f ; 30 um
+cw_bias bias vss 3.4f ; 40 um
+cw_vbn vbn vss 0.85f ; 10 um
+cw_pd pd vss 0.85f ; 10 um
+cw_pdb pdb vss 3.4f ; 40 um
+
 .ends opamp2

@@ -17,4 +17,17 @@ xr2 sump vcm vss rhigh w=1u l=67.5u b=0 ; 100 kohm
 xr3 fn sumn vss rhigh w=1u l=67.5u b=0 ; 100 kohm
 xr4 sumn out vss rhigh w=1u l=67.5u b=0 ; 100 kohm
 
+* wire loads
+* estimates from the planned route, dropped once the block is drawn
+* 0.085 fF/um, minimum-width metal1 over field with fringe, from the kit's Magic rules (metal2 0.073)
+cw_n5p n5p vss 1.7f ; 20 um
+cw_n5n n5n vss 2.6f ; 30 um
+cw_fp fp vss 2.6f ; 30 um
+cw_fn fn vss 3.4f ; 40 um
+cw_sump sump vss 1.3f ; 15 um
+cw_sumn sumn vss 1.3f ; 15 um
+cw_vbp vbp vss 3.4f ; 40 um
+cw_vcm vcm vss 0.85f ; 10 um
+cw_out out vss 0.85f ; 10 um
+
 .ends out_buf

@@ -12,4 +12,31 @@ xt1 n1p n1n d1p d1n vtune vbpt vbns vdd vss gm_in cd=0.30p
 xt1d d1p d1n n1n n1p vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd vss gm_out k=9.71 ; damping 3.978, crossed
 xt1b d1p d1n n2p n2n vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd vss gm_out k=20.39 ; 8.355 into n2
 xt1f d1p d1n n5p n5n vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd vss gm_out k=21.14 ; s^2 feedforward 8.665
+
+* wire loads
+* estimates from the planned route, dropped once the block is drawn
+* 0.085 fF/um, minimum-width metal1 over field with fringe, from the kit's Magic rules (metal2 0.073)
+* nodes
+cw_n1p n1p vss 13f ; 150 um
+cw_n1n n1n vss 13f ; 150 um
+cw_d1p d1p vss 10f ; 120 um
+cw_d1n d1n vss 10f ; 120 um
+cw_n2p n2p vss 4.2f ; 50 um
+cw_n2n n2n vss 4.2f ; 50 um
+cw_n5p n5p vss 4.2f ; 50 um
+cw_n5n n5n vss 4.2f ; 50 um
+* lines
+cw_vtune vtune vss 5.1f ; 60 um
+cw_vbpt vbpt vss 5.1f ; 60 um
+cw_vbns vbns vss 5.1f ; 60 um
+cw_vbpc vbpc vss 13f ; 150 um
+cw_vbpc1 vbpc1 vss 13f ; 150 um
+cw_vbpc2 vbpc2 vss 13f ; 150 um
+cw_vbpc3 vbpc3 vss 13f ; 150 um
+cw_vbnc vbnc vss 13f ; 150 um
+cw_vbnc1 vbnc1 vss 13f ; 150 um
+cw_vbnc2 vbnc2 vss 13f ; 150 um
+cw_vbnc3 vbnc3 vss 13f ; 150 um
+cw_vbn vbn vss 5.1f ; 60 um
+cw_vcm vcm vss 5.1f ; 60 um
 .ends section1

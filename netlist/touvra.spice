@@ -18,4 +18,53 @@ xfilter INP INN n5p n5n vtune vbpt vbns vbpc vbpc1 vbpc2 vbpc3 vbn vbnc vbnc1 vb
 * output stage
 xbuf n5p n5n VCM sump sumn OUT vbp VDDA VSS out_buf
 xamp sump sumn OUT vbn pdh VDDA VSS opamp2
+
+* wire loads
+* estimates from the planned route, dropped once the block is drawn
+* 0.085 fF/um, minimum-width metal1 over field with fringe, from the kit's Magic rules (metal2 0.073)
+* pins
+cw_inp INP VSS 5.1f ; 60 um
+cw_inn INN VSS 5.1f ; 60 um
+cw_out OUT VSS 8.5f ; 100 um
+cw_vcm VCM VSS 38f ; 450 um
+cw_pd PD VSS 1.7f ; 20 um
+cw_tune0 TUNE0 VSS 1.7f ; 20 um
+cw_tune1 TUNE1 VSS 1.7f ; 20 um
+cw_tune2 TUNE2 VSS 1.7f ; 20 um
+cw_tune3 TUNE3 VSS 1.7f ; 20 um
+cw_tune4 TUNE4 VSS 1.7f ; 20 um
+* shifted controls
+cw_pdh pdh VSS 42f ; 500 um
+cw_pdhb pdhb VSS 17f ; 200 um
+cw_t0 t0 VSS 6.8f ; 80 um
+cw_t0b t0b VSS 6.8f ; 80 um
+cw_t1 t1 VSS 6.8f ; 80 um
+cw_t1b t1b VSS 6.8f ; 80 um
+cw_t2 t2 VSS 6.8f ; 80 um
+cw_t2b t2b VSS 6.8f ; 80 um
+cw_t3 t3 VSS 13f ; 150 um
+cw_t3b t3b VSS 13f ; 150 um
+cw_t4 t4 VSS 13f ; 150 um
+cw_t4b t4b VSS 13f ; 150 um
+* references from the bias block
+cw_vbp vbp VSS 21f ; 250 um
+cw_vbn vbn VSS 30f ; 350 um
+cw_vbpt vbpt VSS 8.5f ; 100 um
+cw_vbns vbns VSS 8.5f ; 100 um
+cw_vbpc vbpc VSS 8.5f ; 100 um
+cw_vbpc1 vbpc1 VSS 8.5f ; 100 um
+cw_vbpc2 vbpc2 VSS 8.5f ; 100 um
+cw_vbpc3 vbpc3 VSS 8.5f ; 100 um
+cw_vbnc vbnc VSS 8.5f ; 100 um
+cw_vbnc1 vbnc1 VSS 8.5f ; 100 um
+cw_vbnc2 vbnc2 VSS 8.5f ; 100 um
+cw_vbnc3 vbnc3 VSS 8.5f ; 100 um
+cw_vbase vbase VSS 6.8f ; 80 um
+cw_vspan vspan VSS 6.8f ; 80 um
+cw_vtune vtune VSS 10f ; 120 um
+* output stage
+cw_n5p n5p VSS 8.5f ; 100 um
+cw_n5n n5n VSS 8.5f ; 100 um
+cw_sump sump VSS 2.6f ; 30 um
+cw_sumn sumn VSS 2.6f ; 30 um
 .ends touvra

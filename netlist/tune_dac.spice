@@ -61,4 +61,36 @@ xnout c0 pdb vtune vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.29p as=0.29p pd=2.58u
 xpout c0 pd vtune vdd sg13_hv_pmos w=4u l=0.4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u ; as a tree switch
 xnclamp vtune pd vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; 1 pf to vss in 20 ns
 
+* wire loads
+* estimates from the planned route, dropped once the block is drawn
+* 0.085 fF/um, minimum-width metal1 over field with fringe, from the kit's Magic rules (metal2 0.073)
+cw_tap0 tap0 vss 1.3f ; 15 um
+cw_tap1 tap1 vss 1.3f ; 15 um
+cw_tap2 tap2 vss 1.3f ; 15 um
+cw_tap3 tap3 vss 1.3f ; 15 um
+cw_tap4 tap4 vss 1.3f ; 15 um
+cw_tap5 tap5 vss 1.3f ; 15 um
+cw_tap6 tap6 vss 1.3f ; 15 um
+cw_tap7 tap7 vss 1.3f ; 15 um
+cw_top top vss 0.85f ; 10 um
+cw_a0 a0 vss 0.85f ; 10 um
+cw_a1 a1 vss 0.85f ; 10 um
+cw_a2 a2 vss 0.85f ; 10 um
+cw_a3 a3 vss 0.85f ; 10 um
+cw_b0 b0 vss 1f ; 12 um
+cw_b1 b1 vss 1f ; 12 um
+cw_c0 c0 vss 0.85f ; 10 um
+* select lines
+cw_t0 t0 vss 4.2f ; 50 um
+cw_t0b t0b vss 4.2f ; 50 um
+cw_t1 t1 vss 2.6f ; 30 um
+cw_t1b t1b vss 2.6f ; 30 um
+cw_t2 t2 vss 1.3f ; 15 um
+cw_t2b t2b vss 1.3f ; 15 um
+cw_pd pd vss 1.7f ; 20 um
+cw_pdb pdb vss 1.7f ; 20 um
+cw_vtune vtune vss 0.85f ; 10 um
+cw_vbase vbase vss 0.85f ; 10 um
+cw_vspan vspan vss 0.85f ; 10 um
+
 .ends tune_dac
