@@ -34,4 +34,18 @@ xrsp vdd qp vdd rhigh w=0.5u l=154.3u b=0 ; 500 kohm, 0.5 V at 1 uA
 xsp qp z p vdd sg13_hv_pmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.6u ps=8.6u
 xrsn vdd qn vdd rhigh w=0.5u l=154.3u b=0
 xsn qn z n vdd sg13_hv_pmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.6u ps=8.6u
+
+* wire loads
+* estimates from the planned route, dropped once the block is drawn
+* 0.085 fF/um, minimum-width metal1 over field with fringe, from the kit's Magic rules (metal2 0.073)
+cw_p p vss 1.7f ; 20 um
+cw_n n vss 1.7f ; 20 um
+cw_rg rg vss 3.4f ; 40 um
+cw_y y vss 3f ; 35 um
+cw_x x vss 2.6f ; 30 um
+cw_z z vss 3.4f ; 40 um
+cw_s1 s1 vss 0.85f ; 10 um
+cw_s2 s2 vss 0.85f ; 10 um
+cw_vcm vcm vss 0.85f ; 10 um
+cw_pdb pdb vss 1.7f ; 20 um
 .ends cm_reg

@@ -19,4 +19,10 @@ xg2_pass vbnc2 ramp fbnc2 vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.58p as=0.58p p
 xg2_off fbnc2 pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 xg3_pass vbnc3 ramp fbnc3 vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 xg3_off fbnc3 pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+
+* wire loads
+* estimates from the planned route, dropped once the block is drawn
+* 0.085 fF/um, minimum-width metal1 over field with fringe, from the kit's Magic rules (metal2 0.073)
+cw_ramp ramp vss 5.1f ; 60 um
+cw_pd pd vss 2.6f ; 30 um
 .ends enable
