@@ -4,7 +4,7 @@ BENCHES := step thd noise supply powerdown wakeup buffer_loop cm_loop ref_loop b
 RUNS := build/signoff/touvra.sim
 
 .PHONY: setup tools test step plot signoff lock-check $(addprefix bench-,$(BENCHES)) blocks \
-	noise-groups
+	noise-groups span-switch
 
 setup:
 	python3 -m pip install --quiet -r requirements.txt
@@ -75,3 +75,28 @@ noise-groups:
 	test $$status -eq 0 || { tail -20 $(NOISE_DIR)/ngspice.log; exit 1; }
 	python3 -m touvra.review.noise_groups $(NOISE_DIR)/code0.txt $(NOISE_DIR)/code31.txt \
 	  --deck $(NOISE_DIR)/noise_groups.sp
+
+SPAN_DIR := build/span_switch/$(CORNER)
+
+# node common modes while TUNE3 and TUNE4 switch the span with PD low, plain ngspice from the project root
+span-switch:
+	@test -n "$(corner_$(CORNER))" || { echo "unknown corner $(CORNER)"; exit 1; }
+	@mkdir -p $(SPAN_DIR)
+	@set -- $(corner_$(CORNER)); \
+	sed -e "s/^\.lib cornerMOShv\.lib .*/.lib cornerMOShv.lib $$1/" \
+	    -e "s/^\.lib cornerRES\.lib .*/.lib cornerRES.lib $$2/" \
+	    -e "s/^\.lib cornerCAP\.lib .*/.lib cornerCAP.lib $$3/" \
+	    -e "s/^\.temp .*/.temp $$4/" \
+	    -e "s/^\.param vdd=.*/.param vdd=$$5 vdd_core=$$6/" \
+	    tb/review/span_switch.sp > $(SPAN_DIR)/span_switch.sp; \
+	for line in ".lib cornerMOShv.lib $$1" ".lib cornerRES.lib $$2" ".lib cornerCAP.lib $$3" \
+	    ".temp $$4" ".param vdd=$$5 vdd_core=$$6"; do \
+	  grep -qxF "$$line" $(SPAN_DIR)/span_switch.sp || { echo "deck lacks: $$line"; exit 1; }; \
+	done
+	@cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit .spiceinit
+	@echo "== $(SPAN_DIR)/span_switch.sp"; \
+	PDK=ihp-sg13g2 ngspice -b $(SPAN_DIR)/span_switch.sp > $(SPAN_DIR)/ngspice.log 2>&1; \
+	status=$$?; rm -f .spiceinit; \
+	test $$status -eq 0 || { tail -20 $(SPAN_DIR)/ngspice.log; exit 1; }
+	@grep -q "worst common-mode move" $(SPAN_DIR)/ngspice.log || { echo "no result in $(SPAN_DIR)/ngspice.log"; exit 1; }
+	@grep "common mode moves\|worst common-mode move" $(SPAN_DIR)/ngspice.log

@@ -13,8 +13,8 @@ xbias pdh pdhb t3 t3b t4 t4b vbp vbpc vbn vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbn
 xdac t0 t0b t1 t1b t2 t2b pdh pdhb vbase vspan vtune VDDA VSS tune_dac
 
 * filter, held until the tune references settle
-xen pdh vbp vbnc vbnc1 vbnc2 vbnc3 fbnc fbnc1 fbnc2 fbnc3 VDDA VSS enable
-xfilter INP INN n5p n5n vtune vbpt vbns vbpc vbpc1 vbpc2 vbpc3 vbn fbnc fbnc1 fbnc2 fbnc3 VCM pdhb VDDA VSS filter
+xen pdh vbp vbnc vbnc1 vbnc2 vbnc3 vbpc1 vbpc2 vbpc3 fbnc fbnc1 fbnc2 fbnc3 fbpc1 fbpc2 fbpc3 VDDA VSS enable
+xfilter INP INN n5p n5n vtune vbpt vbns vbpc fbpc1 fbpc2 fbpc3 vbn fbnc fbnc1 fbnc2 fbnc3 VCM pdhb VDDA VSS filter
 
 * output stage
 xbuf n5p n5n VCM sump sumn OUT vbp VDDA VSS out_buf
@@ -53,9 +53,12 @@ cw_vbn vbn VSS 30f ; 350 um
 cw_vbpt vbpt VSS 8.5f ; 100 um
 cw_vbns vbns VSS 8.5f ; 100 um
 cw_vbpc vbpc VSS 8.5f ; 100 um
-cw_vbpc1 vbpc1 VSS 8.5f ; 100 um
-cw_vbpc2 vbpc2 VSS 8.5f ; 100 um
-cw_vbpc3 vbpc3 VSS 8.5f ; 100 um
+cw_vbpc1 vbpc1 VSS 1.7f ; 20 um, to the enable block
+cw_fbpc1 fbpc1 VSS 8.5f ; 100 um
+cw_vbpc2 vbpc2 VSS 1.7f ; 20 um, to the enable block
+cw_fbpc2 fbpc2 VSS 8.5f ; 100 um
+cw_vbpc3 vbpc3 VSS 1.7f ; 20 um, to the enable block
+cw_fbpc3 fbpc3 VSS 8.5f ; 100 um
 cw_vbnc vbnc VSS 1.7f ; 20 um, to the enable block beside the bias block
 cw_vbnc1 vbnc1 VSS 1.7f ; 20 um, to the enable block beside the bias block
 cw_vbnc2 vbnc2 VSS 1.7f ; 20 um, to the enable block beside the bias block

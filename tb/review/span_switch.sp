@@ -1,0 +1,85 @@
+Touvra node common modes while the span is switched with PD low
+* from the project root, with the kit's .spiceinit there and PDK=ihp-sg13g2: ngspice -b tb/review/span_switch.sp (corner from the .lib, .temp and .param lines)
+* TUNE3 rises at 50 us (span 0 to 1), TUNE4 at 70 us (span 1 to 3), TUNE3 falls at 90 us (span 3 to 2)
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.temp 27
+.param vdd=3.3 vdd_core=1.2
+.include netlist/gm_in.spice
+.include netlist/gm_out.spice
+.include netlist/cm_reg.spice
+.include netlist/bias.spice
+.include netlist/level_shift.spice
+.include netlist/tune_dac.spice
+.include netlist/enable.spice
+.include netlist/opamp2.spice
+.include netlist/out_buf.spice
+.include netlist/section1.spice
+.include netlist/biquad_b.spice
+.include netlist/biquad_a.spice
+.include netlist/filter.spice
+.include netlist/touvra.spice
+.option method=gear reltol=1e-4 rshunt=1e10
+
+* supplies ramp with pd low, so the run wakes the macro from all nodes at 0 V
+vdda vdda 0 pwl(0 0 2u {vdd})
+vddd vddd 0 pwl(0 0 2u {vdd_core})
+vip inps 0 pwl(0 0 2u 0.9)
+vin inns 0 pwl(0 0 2u 0.9)
+rip inps inp 1k
+rin inns inn 1k
+cip inp 0 2p
+cin inn 0 2p
+
+* code 4, then span switches
+vpd pd 0 0
+vt0 tune0 0 0
+vt1 tune1 0 0
+vt2 t2s 0 pwl(0 0 2u {vdd_core})
+vt3 t3s 0 pwl(0 0 50u 0 50.1u {vdd_core} 90u {vdd_core} 90.1u 0)
+vt4 t4s 0 pwl(0 0 70u 0 70.1u {vdd_core})
+rt2 t2s tune2 1k
+rt3 t3s tune3 1k
+rt4 t4s tune4 1k
+
+xdut vdda vddd 0 inp inn out vcm pd tune0 tune1 tune2 tune3 tune4 touvra
+cadc out 0 2p
+cvcm vcm 0 10p
+
+.control
+set num_threads=1
+save out vcm xdut.xfilter.n1p xdut.xfilter.n1n xdut.xfilter.n2p xdut.xfilter.n2n xdut.xfilter.xsb.n3p xdut.xfilter.xsb.n3n xdut.xfilter.n4p xdut.xfilter.n4n xdut.n5p xdut.n5n
+* a few ns of maximum step through the supply ramp and the switching edges
+tran 1n 110u 0 4n uic
+let cm1 = (v(xdut.xfilter.n1p) + v(xdut.xfilter.n1n))/2 - v(vcm)
+let cm2 = (v(xdut.xfilter.n2p) + v(xdut.xfilter.n2n))/2 - v(vcm)
+let cm3 = (v(xdut.xfilter.xsb.n3p) + v(xdut.xfilter.xsb.n3n))/2 - v(vcm)
+let cm4 = (v(xdut.xfilter.n4p) + v(xdut.xfilter.n4n))/2 - v(vcm)
+let cm5 = (v(xdut.n5p) + v(xdut.n5n))/2 - v(vcm)
+let worst = 0
+foreach edge 50 70 90
+  let ta = $edge*1e-6 - 5e-6
+  let tb = $edge*1e-6
+  let tc = $edge*1e-6 + 20e-6
+  foreach j 1 2 3 4 5
+    meas tran before_$j avg cm$j from=$&ta to=$&tb
+    meas tran high_$j max cm$j from=$&tb to=$&tc
+    meas tran low_$j min cm$j from=$&tb to=$&tc
+    let up = high_$j - before_$j
+    let down = before_$j - low_$j
+    let move = up
+    if down > up
+      let move = down
+    end
+    let move_mv = move*1e3
+    echo "switch at $edge us, n$j: common mode moves by $&move_mv mV"
+    if move > worst
+      let worst = move
+    end
+  end
+end
+let worst_mv = worst*1e3
+echo "worst common-mode move: $&worst_mv mV"
+.endc
+.end

@@ -17,7 +17,13 @@ taps of the tune string within a span, about 8 % apart in peak time. Every trans
 tune voltage and the span lines, so the response scales in time and keeps its shape.
 
 The whole macro is transistor-level SPICE for ngspice 45 on the kit's sg13_hv devices, rppd, rhigh
-and cap_cmim. No layout exists yet.
+and cap_cmim. No layout exists yet, so every net carries an estimated wire load (0.085 fF/um of its
+planned route, from the kit's Magic extraction rules).
+
+After PD falls, the bias starts within a microsecond, and the enable block holds the output copies'
+cascode lines at VSS until a ramp started by the bias has passed their level, about 10 us later at
+typical. By then vtune has reached its tap, so the filter's loops close damped and the output settles
+without ringing.
 
 ## Block diagram
 
@@ -28,17 +34,18 @@ and cap_cmim. No layout exists yet.
                       └──────────────┴── s and s^2 feedforward into N5 (extra gm_out of T1, T2, T3)
 
  PD, TUNE0..4 (1.2 V) ──► level_shift x6 ──► bias (constant gm, VCM, vbase, vspan, span lines) ──► tune_dac ──► vtune
-                                                   └──► vbnc1..3, vbpc1..3 (TUNE4, TUNE3) ──► every gm_out
+                                                   └──► vbnc, vbnc1..3, vbpc1..3 ──► enable ──► every gm_out
 ```
 
 | block | file | contents |
 |---|---|---|
 | gm_in | netlist/gm_in.spice | degenerated PMOS pair with degenerated tails, 5 uA a side, differential active load with bleed sinks and M_t, phase-lead capacitor across R_d |
 | gm_out | netlist/gm_out.spice | one output pair of weight k, cascoded three-mirror difference in four finger groups, three switched by their cascode gates |
-| cm_reg | netlist/cm_reg.spice | common-mode regulator of one node pair |
+| cm_reg | netlist/cm_reg.spice | common-mode regulator of one node pair, proportional sinks and integrating degenerated sources |
 | bias | netlist/bias.spice | constant-gm generator, start-up, cascoded mirrors, filtered V_CM reference and buffer, string references, degenerated tail and sink lines, switched cascode lines with their decode |
 | level_shift | netlist/level_shift.spice | 1.2 V to VDDA shifter |
 | tune_dac | netlist/tune_dac.spice | 8-tap string (rhigh and rppd), 3-bit transmission-gate tree |
+| enable | netlist/enable.spice | release ramp that holds the output copies off until the tune references settle, and slows the span switching of the cascode lines |
 | opamp2 | netlist/opamp2.spice | two-stage Miller op-amp |
 | out_buf | netlist/out_buf.spice | PMOS followers and the four 100 kohm resistors |
 | section1, biquad_b, biquad_a, filter, touvra | netlist/ | levels above the leaf blocks |

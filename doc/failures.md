@@ -201,6 +201,31 @@ nonsense operating points. Plain numbers are written now.
 1.08 V sinks 33 uA, so the latch would not flip at that crossing. Keepers are now 0.3u/5u and the
 pull-downs 2u.
 
+## Common mode, wake-up and span changes
+
+**Node common mode off under mismatch.** cm_reg was proportional only, with 5.6 uS from a node
+pair's common mode to its correction current (both nodes together, typical) and a 0.14 uA offset at
+balance, so a node pair sat 25 mV off V_CM by design and 100 mV off under mismatch (N5 at 0.785 V in
+one sample, THD 1.14 %). cm_reg now has an integral path: a node z integrates the difference between
+the sense current and a copy of the tail unit on 2 pF and drives 500 kohm-degenerated node sources.
+At dc its gain is about 550 uS and the pair balances within the sense pairs' offset.
+
+**Ringing after the power-down release.** vtune reaches its tap about 5 us after the bias, while the
+loops close within a microsecond, so the filter rang with M_t off (N5 at -0.46 V differential, node
+common modes up to 3.2 V at typical). A new block, enable, holds the output copies' NMOS cascode lines
+at VSS until a ramp started by vbp has passed their level about 10 us later.
+
+**Copies switched on too fast.** The first enable let each cascode line through a 2 Mohm resistor
+once a timer fired. The line's charge current pulled the shared vbnc line down by 0.4 V, and N5's
+common mode dipped by 0.85 V when the copies turned on within about 200 ns. The pass devices now
+follow the ramp itself, so the lines rise at 0.13 V/us and draw almost nothing from vbnc.
+
+**Common mode upset by span changes.** Switching a group of copies on or off at full speed moved the
+node common modes by up to 576 mV (N5, typical), because the NMOS copies and the PMOS mirrors of a
+group do not start and stop together. The enable block now feeds the switched NMOS and PMOS cascode
+lines through resistors sized against each group's gate area, so a group turns on and off over about
+2 us.
+
 ## Benches
 
 **THD tone twice too large.** The code search stepped each input by a quarter of the 50 mV step, so
@@ -223,3 +248,8 @@ or address the constant plot (`const.worst`).
 **Stale settling figure.** A settling measure compared against the value at the end of the window
 and called a line settled while it still moved. It now compares against the static value and requires
 the error to be below the band at the window's end.
+
+**Wake-up stopped by the step control.** The wake-up run held a maximum step of a thousandth of
+the run (150 ns), and ngspice stopped on "timestep too small" at the power-down release at every
+corner. The same run at a 4 ns maximum step goes through the supply ramp and the release, so the
+wake-up and power-down runs now hold 4 ns from start to end.
