@@ -2,9 +2,10 @@ CONFIG := signoff/touvra.toml
 CORNER ?= typical
 BENCHES := step thd noise supply powerdown wakeup buffer_loop cm_loop ref_loop bias_startup
 RUNS := build/signoff/touvra.sim
+CROSSINGS_JOBS ?= 3
 
 .PHONY: setup tools test step plot signoff lock-check $(addprefix bench-,$(BENCHES)) blocks \
-	noise-groups
+	noise-groups crossings
 
 setup:
 	python3 -m pip install --quiet -r requirements.txt
@@ -75,3 +76,8 @@ noise-groups:
 	test $$status -eq 0 || { tail -20 $(NOISE_DIR)/ngspice.log; exit 1; }
 	python3 -m touvra.review.noise_groups $(NOISE_DIR)/code0.txt $(NOISE_DIR)/code31.txt \
 	  --deck $(NOISE_DIR)/noise_groups.sp
+
+# shortest bench of each block at the crossings of the specification's ranges, plain ngspice,
+# never in CI; a results file per case and the table under build/crossings
+crossings: tools
+	python3 -m touvra.review.crossings --out build/crossings --jobs $(CROSSINGS_JOBS)

@@ -1,0 +1,63 @@
+Touvra tone at one tune code, with the input common mode as a parameter
+* from the project root, with the kit's .spiceinit there and PDK=ihp-sg13g2: ngspice -b tb/crossings/tone.sp (corner from the .lib, .temp and .param lines)
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.temp 27
+.param vdd=3.3 vdd_core=1.2
+.param code=0 vin_cm=0.9 frequency=98.3k amplitude=0.12 settle=40u periods=4 harmonics=9
+.include netlist/gm_in.spice
+.include netlist/gm_out.spice
+.include netlist/cm_reg.spice
+.include netlist/bias.spice
+.include netlist/level_shift.spice
+.include netlist/tune_dac.spice
+.include netlist/opamp2.spice
+.include netlist/out_buf.spice
+.include netlist/section1.spice
+.include netlist/biquad_b.spice
+.include netlist/biquad_a.spice
+.include netlist/filter.spice
+.include netlist/touvra.spice
+.option method=gear reltol=1e-4 rshunt=1e10
+.csparam frequency={frequency} settle={settle} periods={periods} harmonics={harmonics}
+
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd_core}
+
+* differential sine of the given peak amplitude through 1 kohm and 2 pF of pin capacitance
+vip inps 0 sin({vin_cm} {amplitude/2} {frequency})
+vin inns 0 sin({vin_cm} {-amplitude/2} {frequency})
+rip inps inp 1k
+rin inns inn 1k
+cip inp 0 2p
+cin inn 0 2p
+
+vpd pds 0 0
+vt0 t0s 0 {(code - 2*floor(code/2))*vdd_core}
+vt1 t1s 0 {(floor(code/2) - 2*floor(code/4))*vdd_core}
+vt2 t2s 0 {(floor(code/4) - 2*floor(code/8))*vdd_core}
+vt3 t3s 0 {(floor(code/8) - 2*floor(code/16))*vdd_core}
+vt4 t4s 0 {floor(code/16)*vdd_core}
+rpd pds pd 1k
+rt0 t0s tune0 1k
+rt1 t1s tune1 1k
+rt2 t2s tune2 1k
+rt3 t3s tune3 1k
+rt4 t4s tune4 1k
+
+xdut vdda vddd 0 inp inn out vcm pd tune0 tune1 tune2 tune3 tune4 touvra
+cadc out 0 2p
+cvcm vcm 0 10p
+
+* the maximum step keeps the highest harmonic at four points a period or more
+.control
+set num_threads=1
+save out
+let stop = settle + periods/frequency
+let max_step = 1/(4*harmonics*frequency)
+let print_step = max_step/4
+tran $&print_step $&stop 0 $&max_step
+wrdata tone.txt v(out)
+.endc
+.end
