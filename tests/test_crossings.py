@@ -125,6 +125,8 @@ def test_table_from_known_results(cases):
     assert "| step code0 vcm out (10 uA out of VCM) |" in text
     assert "misses shape error at most 10 %" in text
     assert "| step code0 vcm in (10 uA into VCM) | none |" in text
+    assert "V_CM 0.8874 V, operating point from the transient fallback |" in text
+    assert text.count("transient fallback") == 1
 
 
 def test_prepare_sets_the_corner(tmp_path):

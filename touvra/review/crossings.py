@@ -110,6 +110,7 @@ FIGURES = {
     "code": ("code", "", ".0f"),
     "frequency_khz": ("tone", "kHz", ".2f"),
     "thd_pct": ("THD", "%", ".3f"),
+    "transient_op": ("operating point from the transient fallback", "", ".0f"),
     "seconds": ("run time", "s", ".0f"),
 }
 
@@ -117,7 +118,7 @@ TPK_SHORT = Check("tpk_us", high=4.0, row="tpk_short")
 TPK_LONG = Check("tpk_us", low=20.0, row="tpk_long")
 SHAPE = Check("shape_err_pct", high=10.0, row="shape")
 VCM_RANGE = Check("vcm_v", low=CM_LOW, high=CM_HIGH, row="input common-mode range")
-STEP_FIGURES = ("tpk_us", "shape_err_pct", "peak_mv", "vcm_v")
+STEP_FIGURES = ("tpk_us", "shape_err_pct", "peak_mv", "vcm_v", "transient_op")
 
 
 def bias_startup():
@@ -290,6 +291,7 @@ def prepare(text, corner, params=None, root=ROOT, models=None):
 # ngspice runs
 
 FAILURES = re.compile(r"timestep too small|simulation\(s\) aborted|\berror\b", re.IGNORECASE)
+TRANSIENT_OP = "Transient op started"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)(?:\s.*)?$")
 
 
@@ -366,8 +368,10 @@ class Runner:
         return figures, 1
 
     def step(self, case, run, folder):
-        simulate(self._deck(run, case.corner, run.params), folder, ["step.txt"])
+        text = simulate(self._deck(run, case.corner, run.params), folder, ["step.txt"])
         _, figures = _step_figures(read_wrdata(folder / "step.txt"))
+        # a fallback leaves V_CM's 600 us hold filter short of its level, so V_CM is marked
+        figures["transient_op"] = float(TRANSIENT_OP in text)
         return figures, 1
 
     def thd(self, case, run, folder):
@@ -523,6 +527,8 @@ def judge(run, outcome):
 
 def _format(name, value):
     label, unit, style = FIGURES[name]
+    if name == "transient_op":
+        return label if value else ""
     return f"{label} {value:{style}}{' ' + unit if unit else ''}"
 
 
@@ -554,6 +560,7 @@ def format_table(cases, results, commit=""):
                 total += outcome.figures.get("seconds", 0.0)
                 shown = [_format(name, outcome.figures[name]) for name in run.figures
                          if name in outcome.figures]
+                shown = [text for text in shown if text]
                 reference = outcomes.get(run.reference)
                 if reference and "vcm_v" in outcome.figures and "vcm_v" in reference.figures:
                     shift = (outcome.figures["vcm_v"] - reference.figures["vcm_v"]) * 1e3
