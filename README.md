@@ -137,10 +137,15 @@ sign-off, `make blocks` runs the block-level decks under `tb/blocks/` with plain
 the output noise at codes 0 and 31 by device group, with the share of each group and of its flicker
 noise (`python3 -m touvra.review.noise_groups`). It fails when the groups do not add up to ngspice's
 total within 2 %.
+`make crossings` runs the shortest bench of each block at the crossings of the specification's
+ranges that the three corners do not reach (low supply when hot, passives against transistors,
+VDDA 3.6 V with VDDD 1.08 V, both input common-mode ends, 10 uA at VCM), with plain ngspice and
+never in CI. It writes a results file per case and a table under `build/crossings/`.
 
 ## Documents
 
 - `doc/design_review.rst`: the design review's findings, their fixes and the runs that show them.
+- `doc/crossings.md`: the crossings run, its cases, limits and results, and what failed there.
 - `doc/failures.md`: design failures met and their fixes.
 - `doc/noise.md`: the output noise by device group, for the first circuit and the present one, and
   why the noise row is not met.

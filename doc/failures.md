@@ -223,3 +223,35 @@ or address the constant plot (`const.worst`).
 **Stale settling figure.** A settling measure compared against the value at the end of the window
 and called a line settled while it still moved. It now compares against the static value and requires
 the error to be below the band at the window's end.
+
+## Crossings
+
+These were met in `make crossings` (the Crossings document) and are open. No netlist was changed
+for them.
+
+**Code 31 under 20 us at ss, 125 C, 2.7 V.** With bcs passives code 31 peaks at 18.53 us, under the
+20 us of tpk_long, and code 0 at 1.69 us, about 0.62 of their typical peak times. At 3.6 V and
+otherwise the same corner code 31 peaks at 24.96 us (tb/crossings/step.sp, 1 Gohm shunts). The
+supply is the cause. The span reference reaches only 2.506 V from 2.7 V, 0.19 V below VDDA, with
+the span buffer's source device 61 mV out of saturation (tb/review/levels.sp), so the span is
+1.146 V against 1.257 V at 3.6 V. Every tap then has less overdrive, R_eff is higher at every code,
+and the whole range runs fast. This is the first circuit's failure at the same crossing, left
+unmended: the span grows with the bias overdrive at ss and 125 C and puts vspan out of the buffer's
+reach. The fix must keep vspan at least a saturation voltage and a margin below 2.7 V there, by a
+lower vbase and span with a wider M_t, or a span buffer whose output reaches the rail, and then
+place the taps again.
+
+**Code 0's shape at the same crossing.** Code 0 peaks at 1.69 us with a 12.65 % shape error. It
+lies outside 4 to 20 us there. The code nearest 4 us, code 11, peaks at 3.96 us with 5.85 %
+(code 10: 3.66 us, 7.58 %), so no row is missed, but the fast end's shape follows the span fault
+above and will move with its fix.
+
+**No operating point at ff, 125 C, 2.7 V.** With bcs passives and VDDD at 1.32 V, ngspice finds
+no operating point for the whole macro at code 0, by gmin stepping, source stepping or the
+transient fallback, with 10 Gohm or 1 Gohm shunts ("timestep too small, trouble with node inp").
+At code 31 it gets one only from the transient fallback, which leaves V_CM's 600 us hold filter
+short of its level, so OUT drifts 2.1 mV in the wait and the step bench refuses the record. The
+peak time read from that record anyway is 21.47 us (shape 6.55 %), which no row counts. The same
+failure came at ss, bcs, 125 C and 3.6 V for code 31 with 10 Gohm shunts, and 1 Gohm shunts mended
+it there. Whether the circuit has a second state at that crossing or ngspice only fails to find
+its first is not known yet. A supply-ramp start (as the wake-up bench does) would tell.
