@@ -2,9 +2,10 @@ CONFIG := signoff/touvra.toml
 CORNER ?= typical
 BENCHES := step thd noise supply powerdown wakeup buffer_loop cm_loop ref_loop bias_startup
 RUNS := build/signoff/touvra.sim
+CROSSINGS_JOBS ?= 3
 
 .PHONY: setup tools test step plot signoff lock-check $(addprefix bench-,$(BENCHES)) blocks \
-	noise-groups span-switch
+	noise-groups span-switch crossings
 
 setup:
 	python3 -m pip install --quiet -r requirements.txt
@@ -100,3 +101,8 @@ span-switch:
 	test $$status -eq 0 || { tail -20 $(SPAN_DIR)/ngspice.log; exit 1; }
 	@grep -q "worst common-mode move" $(SPAN_DIR)/ngspice.log || { echo "no result in $(SPAN_DIR)/ngspice.log"; exit 1; }
 	@grep "common mode moves\|worst common-mode move" $(SPAN_DIR)/ngspice.log
+
+# shortest bench of each block at the crossings of the specification's ranges, plain ngspice,
+# never in CI; a results file per case and the table under build/crossings
+crossings: tools
+	python3 -m touvra.review.crossings --out build/crossings --jobs $(CROSSINGS_JOBS)
