@@ -79,7 +79,8 @@ noise-groups:
 
 SPAN_DIR := build/span_switch/$(CORNER)
 
-# node common modes while TUNE3 and TUNE4 switch the span with PD low, plain ngspice from the project root
+# node pairs after the power-down release and while TUNE3 and TUNE4 switch the span, plain ngspice
+# from the project root
 span-switch:
 	@test -n "$(corner_$(CORNER))" || { echo "unknown corner $(CORNER)"; exit 1; }
 	@mkdir -p $(SPAN_DIR)
@@ -100,7 +101,7 @@ span-switch:
 	status=$$?; rm -f .spiceinit; \
 	test $$status -eq 0 || { tail -20 $(SPAN_DIR)/ngspice.log; exit 1; }
 	@grep -q "worst common-mode move" $(SPAN_DIR)/ngspice.log || { echo "no result in $(SPAN_DIR)/ngspice.log"; exit 1; }
-	@grep "common mode moves\|worst common-mode move" $(SPAN_DIR)/ngspice.log
+	@grep "release, n\|common mode moves\|worst common-mode move" $(SPAN_DIR)/ngspice.log
 
 # shortest bench of each block at the crossings of the specification's ranges, plain ngspice,
 # never in CI; a results file per case and the table under build/crossings

@@ -3,7 +3,7 @@ Design review record
 
 The plan was reviewed before any circuit existed. A second reading of the plan later added the cases
 C1 to C3, and a review of the first whole circuit added R12 to R23, which changed the transconductor
-to four spans switched in its output pairs. The tables follow each finding into the circuit and name the bench, test or recorded run
+to four spans switched in its output pairs and added the enable block. The tables follow each finding into the circuit and name the bench, test or recorded run
 that shows the fix. "Not yet run" means that no simulation shows the fix so far. All figures come
 from schematic simulations. A figure from a ``signoff sim signoff/touvra.toml BENCH --corner CORNER``
 run names the bench and corner; a plain deck names its path.
@@ -171,6 +171,53 @@ Findings of the review of the first whole circuit
        noise-groups). doc/noise.md gives the
        breakdown of both circuits and the three recorded attempts.
      - noise bench; doc/noise.md
+   * - R14
+     - THD at the 20 us code under mismatch: one sample at 1.14 %, N5's common mode at 0.785 V and
+       n5p at 0.468 V at 1 Vpp, on the knee of the copies' cascodes.
+     - high
+     - cm_reg gained an integral path: the sense pairs' spare current is compared on a 2 pF node
+       with a copy of the tail unit, and that node drives 500 kohm-degenerated node sources, so the
+       pair balances at dc within its offset (about 550 uS from common mode to correction current
+       at dc, against 5.6 uS before). vbnc stays 0.13 V lower than the generator's.
+     - thd bench at typical over the ten sign-off samples, before the bias matching: every node
+       pair within 11 mV of V_CM at 1 Vpp (25 mV allowed), the cascode that writes each positive
+       node at least 0.236 V from its knee (0.15 V asked), samples 1 to 7 at 0.30 to 0.76 % (4 us);
+       cm_loop 54.5 deg (typical), 56.3 deg (slow_cold), 50.1 deg (fast_hot)
+   * - R15
+     - The bias spreads under mismatch (vbp line 0.66 to 1.19 uA); one sample drew 683 uA.
+     - high
+     - See the bias matching entry of the failure notes and the bias spread deck. Project row
+       supply_mismatch: supply current at code 0 in each of the ten samples.
+     - supply bench, row supply_mismatch
+   * - R16
+     - No schematic carried wire loads.
+     - medium
+     - Every net has a grounded capacitor for its estimated route, 0.085 fF/um from the kit's Magic
+       extraction rules, 3.5 pF over the filter. At typical the shape at code 16 moved from 4.90 to
+       5.20 % and code 0's peak time from 2.727 to 2.737 us (step bench).
+     - netlists; every bench
+   * - R17
+     - At ss, 125 C and 2.7 V code 31 peaked at 18.4 us.
+     - high
+     - Not mended. The span is 0.84 V at typical, and at that crossing the span buffer's source
+       device leaves saturation with vspan 0.19 V below VDDA, so code 31 peaks at 18.53 us (doc/crossings.md,
+       run on the circuit before the enable block and the new cm_reg).
+     - make crossings; doc/crossings.md
+   * - R18
+     - After the power-down release the filter rang at 865 kHz for 12 us, vtune still low; the
+       wake-up and power-down runs stopped on "timestep too small".
+     - high
+     - A new block, enable, holds the output copies' NMOS cascode lines at VSS until a ramp started
+       by vbp has passed their level (about 10 us at typical), then lets them rise at 0.13 V/us.
+       The switched NMOS and PMOS cascode lines reach the copies through resistors, so a span change
+       turns a group on or off over about 2 us. The wake-up and power-down runs hold a 4 ns maximum
+       step throughout.
+     - wakeup and powerdown benches; tb/review/span_switch.sp at typical (make span-switch): the
+       node common modes move by at most 78 mV (N5, group 3 turning on) when TUNE3 and TUNE4 switch
+       the span with PD low, against 576 mV without the resistors. In the same run the release at
+       code 4 keeps every node pair's differential voltage within 9 mV, but the common modes, which
+       rise from their power-down levels, overshoot V_CM once by up to 609 mV (N5) while the copies
+       turn on; that part of the fix is open. Wakeup bench at typical: 11.6 us, powerdown 0.0023 uA.
    * - R19
      - Quieting M1 by overdrive or its own degeneration loses g_m2 in the same ratio.
      - high

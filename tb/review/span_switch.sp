@@ -1,6 +1,6 @@
-Touvra node common modes while the span is switched with PD low
+Touvra node pairs after the power-down release and while the span is switched with PD low
 * from the project root, with the kit's .spiceinit there and PDK=ihp-sg13g2: ngspice -b tb/review/span_switch.sp (corner from the .lib, .temp and .param lines)
-* TUNE3 rises at 50 us (span 0 to 1), TUNE4 at 70 us (span 1 to 3), TUNE3 falls at 90 us (span 3 to 2)
+* PD falls at 10 us; TUNE3 rises at 50 us (span 0 to 1), TUNE4 at 70 us (span 1 to 3), TUNE3 falls at 90 us (span 3 to 2)
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -22,7 +22,8 @@ Touvra node common modes while the span is switched with PD low
 .include netlist/touvra.spice
 .option method=gear reltol=1e-4 rshunt=1e10
 
-* supplies ramp with pd low, so the run wakes the macro from all nodes at 0 V
+* supplies ramp with pd high, from all nodes at 0 V, because with pd high many nodes float and
+* ngspice finds no operating point
 vdda vdda 0 pwl(0 0 2u {vdd})
 vddd vddd 0 pwl(0 0 2u {vdd_core})
 vip inps 0 pwl(0 0 2u 0.9)
@@ -33,7 +34,8 @@ cip inp 0 2p
 cin inn 0 2p
 
 * code 4, then span switches
-vpd pd 0 0
+vpd pds 0 pwl(0 0 2u {vdd_core} 10u {vdd_core} 10.1u 0)
+rpd pds pd 1k
 vt0 tune0 0 0
 vt1 tune1 0 0
 vt2 t2s 0 pwl(0 0 2u {vdd_core})
@@ -57,6 +59,27 @@ let cm2 = (v(xdut.xfilter.n2p) + v(xdut.xfilter.n2n))/2 - v(vcm)
 let cm3 = (v(xdut.xfilter.xsb.n3p) + v(xdut.xfilter.xsb.n3n))/2 - v(vcm)
 let cm4 = (v(xdut.xfilter.n4p) + v(xdut.xfilter.n4n))/2 - v(vcm)
 let cm5 = (v(xdut.n5p) + v(xdut.n5n))/2 - v(vcm)
+let d1 = v(xdut.xfilter.n1p) - v(xdut.xfilter.n1n)
+let d2 = v(xdut.xfilter.n2p) - v(xdut.xfilter.n2n)
+let d3 = v(xdut.xfilter.xsb.n3p) - v(xdut.xfilter.xsb.n3n)
+let d4 = v(xdut.xfilter.n4p) - v(xdut.xfilter.n4n)
+let d5 = v(xdut.n5p) - v(xdut.n5n)
+foreach j 1 2 3 4 5
+  let abs_d$j = abs(d$j)
+end
+foreach j 1 2 3 4 5
+  meas tran dmax_$j max d$j from=10u to=45u
+  meas tran dmin_$j min d$j from=10u to=45u
+  meas tran cmhigh_$j max cm$j from=10u to=45u
+  meas tran cmlow_$j min cm$j from=10u to=45u
+  meas tran dlate_$j max abs_d$j from=30u to=45u
+  let dmax_mv = dmax_$j*1e3
+  let dmin_mv = dmin_$j*1e3
+  let cmhigh_mv = cmhigh_$j*1e3
+  let cmlow_mv = cmlow_$j*1e3
+  let dlate_mv = dlate_$j*1e3
+  echo "release, n$j: differential $&dmin_mv to $&dmax_mv mV, common mode $&cmlow_mv to $&cmhigh_mv mV from V_CM, differential at most $&dlate_mv mV from 30 us"
+end
 let worst = 0
 foreach edge 50 70 90
   let ta = $edge*1e-6 - 5e-6

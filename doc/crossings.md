@@ -95,7 +95,9 @@ common mode of the amplifier ahead, which drives the inputs.
 
 ## Results
 
-The run below is `make crossings CROSSINGS_JOBS=2` on the schematic. It took 51 minutes with two
+The run below is `make crossings CROSSINGS_JOBS=2` on the schematic of commit b1bf31f, which has
+neither the wire loads, the integral path of cm_reg nor the enable block of the present circuit.
+It was not run again on the present circuit, so its figures stand for the earlier netlists only. It took 51 minutes with two
 ngspice runs at a time, on a machine that other simulations shared, and 102 CPU minutes in all,
 which is about 35 minutes at three runs at a time. An earlier run of the same netlists gave the same
 figures. Of 62 runs, 58 meet every limit. The four others fail at the two hot crossings at 2.7 V
