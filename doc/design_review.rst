@@ -186,8 +186,10 @@ Findings of the review of the first whole circuit
    * - R15
      - The bias spreads under mismatch (vbp line 0.66 to 1.19 uA); one sample drew 683 uA.
      - high
-     - See the bias matching entry of the failure notes and the bias spread deck. Project row
-       supply_mismatch: supply current at code 0 in each of the ten samples.
+     - Open. The project row supply_mismatch (supply current at code 0 in each of the ten samples)
+       is in place and listed as unmet; the generator and its distribution are not yet resized.
+       A supply run at typical over the ten samples gave 358 to 648 uA, two samples without an
+       operating point.
      - supply bench, row supply_mismatch
    * - R16
      - No schematic carried wire loads.
