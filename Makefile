@@ -52,54 +52,42 @@ corner_slow_cold := mos_ss res_wcs cap_wcs -40 2.7 1.08
 corner_fast_hot := mos_ff res_bcs cap_bcs 125 3.6 1.32
 NOISE_DIR := build/noise_groups/$(CORNER)
 
-# output noise by device group at codes 0 and 31, plain ngspice from the project root
-noise-groups:
+# a review deck at CORNER: its corner lines rewritten, then plain ngspice from the project root
+# $(call corner_run,deck,folder,extra sed expression,extra line the copy must hold)
+define corner_run
 	@test -n "$(corner_$(CORNER))" || { echo "unknown corner $(CORNER)"; exit 1; }
-	@mkdir -p $(NOISE_DIR)
-	@rm -f $(NOISE_DIR)/code0.txt $(NOISE_DIR)/code31.txt
+	@mkdir -p $(2)
 	@set -- $(corner_$(CORNER)); \
 	sed -e "s/^\.lib cornerMOShv\.lib .*/.lib cornerMOShv.lib $$1/" \
 	    -e "s/^\.lib cornerRES\.lib .*/.lib cornerRES.lib $$2/" \
 	    -e "s/^\.lib cornerCAP\.lib .*/.lib cornerCAP.lib $$3/" \
 	    -e "s/^\.temp .*/.temp $$4/" \
 	    -e "s/^\.param vdd=.*/.param vdd=$$5 vdd_core=$$6/" \
-	    -e "s|^set outdir = .*|set outdir = $(NOISE_DIR)|" \
-	    tb/review/noise_groups.sp > $(NOISE_DIR)/noise_groups.sp; \
+	    -e "$(3)" \
+	    $(1) > $(2)/$(notdir $(1)); \
 	for line in ".lib cornerMOShv.lib $$1" ".lib cornerRES.lib $$2" ".lib cornerCAP.lib $$3" \
-	    ".temp $$4" ".param vdd=$$5 vdd_core=$$6" "set outdir = $(NOISE_DIR)"; do \
-	  grep -qxF "$$line" $(NOISE_DIR)/noise_groups.sp || { echo "deck lacks: $$line"; exit 1; }; \
+	    ".temp $$4" ".param vdd=$$5 vdd_core=$$6" $(4); do \
+	  grep -qxF "$$line" $(2)/$(notdir $(1)) || { echo "deck lacks: $$line"; exit 1; }; \
 	done
 	@cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit .spiceinit
-	@echo "== $(NOISE_DIR)/noise_groups.sp"; \
-	PDK=ihp-sg13g2 ngspice -b $(NOISE_DIR)/noise_groups.sp > $(NOISE_DIR)/ngspice.log 2>&1; \
+	@echo "== $(2)/$(notdir $(1))"; \
+	PDK=ihp-sg13g2 ngspice -b $(2)/$(notdir $(1)) > $(2)/ngspice.log 2>&1; \
 	status=$$?; rm -f .spiceinit; \
-	test $$status -eq 0 || { tail -20 $(NOISE_DIR)/ngspice.log; exit 1; }
+	test $$status -eq 0 || { tail -20 $(2)/ngspice.log; exit 1; }
+endef
+
+# output noise by device group at codes 0 and 31
+noise-groups:
+	@rm -f $(NOISE_DIR)/code0.txt $(NOISE_DIR)/code31.txt
+	$(call corner_run,tb/review/noise_groups.sp,$(NOISE_DIR),s|^set outdir = .*|set outdir = $(NOISE_DIR)|,"set outdir = $(NOISE_DIR)")
 	python3 -m touvra.review.noise_groups $(NOISE_DIR)/code0.txt $(NOISE_DIR)/code31.txt \
 	  --deck $(NOISE_DIR)/noise_groups.sp
 
 SPAN_DIR := build/span_switch/$(CORNER)
 
-# node pairs after the power-down release and while TUNE3 and TUNE4 switch the span, plain ngspice
-# from the project root
+# node pairs after the power-down release and while TUNE3 and TUNE4 switch the span
 span-switch:
-	@test -n "$(corner_$(CORNER))" || { echo "unknown corner $(CORNER)"; exit 1; }
-	@mkdir -p $(SPAN_DIR)
-	@set -- $(corner_$(CORNER)); \
-	sed -e "s/^\.lib cornerMOShv\.lib .*/.lib cornerMOShv.lib $$1/" \
-	    -e "s/^\.lib cornerRES\.lib .*/.lib cornerRES.lib $$2/" \
-	    -e "s/^\.lib cornerCAP\.lib .*/.lib cornerCAP.lib $$3/" \
-	    -e "s/^\.temp .*/.temp $$4/" \
-	    -e "s/^\.param vdd=.*/.param vdd=$$5 vdd_core=$$6/" \
-	    tb/review/span_switch.sp > $(SPAN_DIR)/span_switch.sp; \
-	for line in ".lib cornerMOShv.lib $$1" ".lib cornerRES.lib $$2" ".lib cornerCAP.lib $$3" \
-	    ".temp $$4" ".param vdd=$$5 vdd_core=$$6"; do \
-	  grep -qxF "$$line" $(SPAN_DIR)/span_switch.sp || { echo "deck lacks: $$line"; exit 1; }; \
-	done
-	@cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit .spiceinit
-	@echo "== $(SPAN_DIR)/span_switch.sp"; \
-	PDK=ihp-sg13g2 ngspice -b $(SPAN_DIR)/span_switch.sp > $(SPAN_DIR)/ngspice.log 2>&1; \
-	status=$$?; rm -f .spiceinit; \
-	test $$status -eq 0 || { tail -20 $(SPAN_DIR)/ngspice.log; exit 1; }
+	$(call corner_run,tb/review/span_switch.sp,$(SPAN_DIR),,)
 	@grep -q "worst common-mode move" $(SPAN_DIR)/ngspice.log || { echo "no result in $(SPAN_DIR)/ngspice.log"; exit 1; }
 	@grep "release, n\|common mode moves\|worst common-mode move" $(SPAN_DIR)/ngspice.log
 

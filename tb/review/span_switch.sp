@@ -54,6 +54,12 @@ set num_threads=1
 save out vcm xdut.xfilter.n1p xdut.xfilter.n1n xdut.xfilter.n2p xdut.xfilter.n2n xdut.xfilter.xsb.n3p xdut.xfilter.xsb.n3n xdut.xfilter.n4p xdut.xfilter.n4n xdut.n5p xdut.n5n
 * a few ns of maximum step through the supply ramp and the switching edges
 tran 1n 110u 0 4n uic
+* ngspice measures a window past the end of the record as zero, so a short record prints no figures
+let tend = time[length(time)-1]
+if tend < 109.9e-6
+  echo "record ends at $&tend s, short of 110 us"
+  quit
+end
 let cm1 = (v(xdut.xfilter.n1p) + v(xdut.xfilter.n1n))/2 - v(vcm)
 let cm2 = (v(xdut.xfilter.n2p) + v(xdut.xfilter.n2n))/2 - v(vcm)
 let cm3 = (v(xdut.xfilter.xsb.n3p) + v(xdut.xfilter.xsb.n3n))/2 - v(vcm)
