@@ -226,6 +226,15 @@ group do not start and stop together. The enable block now feeds the switched NM
 lines through resistors sized against each group's gate area, so a group turns on and off over about
 2 us.
 
+**Operating points lost at fast_hot and slow_cold.** With the integral path of cm_reg and the
+enable block in place, ngspice finds no operating point for some whole-macro step runs at fast_hot
+(code 9, "timestep too small" at node inp), and for the common-mode loop deck at slow_cold; at
+code 31, fast_hot, its transient fallback leaves OUT drifting by 1 mV before the step. The sign-off
+run of the present circuit therefore gives no figure there for the step, thd and wake-up rows, and
+none at slow_cold for the common-mode loops. Not mended yet: the integrating node z of each cm_reg
+has no dc path of its own, and a start from a supply ramp (as the wake-up run does) is the likely
+way to a sound starting state.
+
 ## Benches
 
 **THD tone twice too large.** The code search stepped each input by a quarter of the 50 mV step, so
