@@ -65,40 +65,42 @@ without ringing.
 ## Results
 
 The figures below come from `signoff run signoff/touvra.toml`, run by `.ci/run` in a fresh clone of
-this repository (`CI=true HOME=$(mktemp -d) bash .ci/run`), which simulates the schematic of the
-whole macro, or the blocks named by each bench, at each corner. Corners are typical (tt, 3.3 V,
-27 C), slow_cold (ss, 2.7 V, -40 C, resistors and capacitors wcs) and fast_hot (ff, 3.6 V, 125 C,
-bcs). That run still swept the noise bench over all 32 codes; the bench now runs the eight
-span-edge codes, where every corner's worst code lay.
+this repository (`CI=true HOME=$(mktemp -d) bash .ci/run`) at the commit that added the
+supply_mismatch row, which simulates the schematic of the whole macro, or the blocks named by each
+bench, at each corner. Corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C, resistors
+and capacitors wcs) and fast_hot (ff, 3.6 V, 125 C, bcs). A dash marks a run that gave no figure.
 Every row that is not met is in `signoff/pending` with its figure and reason.
 
 | row | limit | typical | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
-| shape error at code 16 (function) | 10 % | 4.90 % | 3.09 % | 8.13 % | step |
-| peak time at code 0 | at most 4 us | 2.73 us | 3.74 us | 1.91 us | step |
-| peak time at code 31 | at least 20 us | 30.1 us | 40.4 us | 21.2 us | step |
-| seams, slower over faster peak time (project row) | 1.00 to 1.10 | 1.045 to 1.062 | 1.067 to 1.081 | 1.035 to 1.059 | step |
-| shape error, code nearest 4 us (project row) | 10 % | 2.21 % | 1.60 % | 6.26 % | thd |
-| shape error, code nearest 20 us (project row) | 10 % | 3.48 % | 1.31 % | 2.70 % | thd |
-| THD, code nearest 4 us, 1 Vpp | 1 % | 0.46 % | 0.87 % | 0.94 % | thd |
-| THD, code nearest 20 us, 1 Vpp | 1 % | 0.50 % | 0.26 % | 0.35 % | thd |
-| output noise, 1 kHz to 1 MHz, worst code | 400 uV | 579 uV (code 31) | 517 uV (code 31) | 669 uV (code 7) | noise |
-| supply current at code 0 | 500 uA | 492.1 uA | | | supply |
-| power-down current | 2 uA | 0.002 uA | 0.002 uA | 0.062 uA | powerdown |
-| wake-up at the 4 us code | 60 us | no figure | no figure | no figure | wakeup |
-| output amplifier phase margin | 45 deg | 78.3 deg | 77.2 deg | 79.7 deg | buffer_loop |
-| common-mode loops, worst node pair | 45 deg | 72.6 deg | 72.6 deg | 71.4 deg | cm_loop |
+| shape error at code 16 (function) | 10 % | 5.19 % | 3.19 % | - | step |
+| peak time at code 0 | at most 4 us | 2.74 us | 3.76 us | - | step |
+| peak time at code 31 | at least 20 us | 30.2 us | 40.6 us | - | step |
+| seams, slower over faster peak time (project row) | 1.00 to 1.10 | 1.045 to 1.063 | 1.066 to 1.082 | - | step |
+| shape error, code nearest 4 us (project row) | 10 % | 1.87 % | 1.37 % | - | thd |
+| shape error, code nearest 20 us (project row) | 10 % | 3.72 % | 1.59 % | - | thd |
+| THD, code nearest 4 us, 1 Vpp | 1 % | 0.45 % | 0.87 % | - | thd |
+| THD, code nearest 20 us, 1 Vpp | 1 % | 0.50 % | 0.26 % | - | thd |
+| THD under mismatch, 10 samples, 4 us / 20 us | 1 % | 0.30 to 1.10 % / 0.15 to 1.19 % | | | thd |
+| output noise, 1 kHz to 1 MHz, worst code | 400 uV | 573 uV | 1235 uV | 666 uV | noise |
+| supply current at code 0 | 500 uA | 497.8 uA | | | supply |
+| supply current under mismatch, 10 samples (project row) | 500 uA | 362.7 to 784.2 uA | | | supply |
+| power-down current | 2 uA | 0.002 uA | 0.002 uA | 0.072 uA | powerdown |
+| wake-up at the 4 us code | 60 us | 11.6 us | 7.6 us | - | wakeup |
+| output amplifier phase margin | 45 deg | 78.0 deg | 76.8 deg | 79.4 deg | buffer_loop |
+| common-mode loops, worst node pair | 45 deg | 54.8 deg | - | 50.4 deg | cm_loop |
 | reference buffers, worst | 45 deg | 71.2 deg | 71.5 deg | 61.8 deg | ref_loop |
 | bias start-up after a 1 ms supply ramp | 20 us | 0 us | 0 us | 0 us | bias_startup |
 
-`make noise-groups` gives 534 and 579 uV at codes 0 and 31 at typical, 450
-and 517 uV at slow_cold, 666 and 665 uV at fast_hot, and `doc/noise.md` breaks them down by device
-group. The noise row, wake-up and the mismatch rows are on the pending list. Wake-up stops in
-ngspice at the power-down release at every corner of the sign-off run; one earlier run at typical
-gave 10.0 us. Under fixed-seed mismatch (10 samples at typical) four samples give no THD figure,
-because ngspice finds no operating point for one of their step runs, and three exceed 1 % at the
-code nearest 4 us (1.04 to 1.35 %). The bias start-up reads 0 us because the generator is within 5 %
-of its final current before the ramp ends.
+At fast_hot ngspice finds no operating point for the thd bench's step run at code 9, and reaches the
+step bench's code 31 only by its transient fallback, after which OUT still drifts; the wake-up
+bench's code search stops at the same run. At slow_cold it finds none for the common-mode loop deck.
+These came with the integral path of cm_reg and the enable block and are open. The slow_cold noise
+figure comes from an operating point reached by the transient fallback. Under mismatch every sample
+now gives a THD figure and every node pair holds its common mode within 11 mV at 1 Vpp; three
+samples exceed 1 %, and the supply current spreads over the samples because the bias block is not yet
+sized for matching. The bias start-up reads 0 us because the generator is within 5 % of its final
+current before the ramp ends.
 
 The model rows (coverage of 4 to 20 us, peak flatness, model agreement) wait for the error and noise
 model and are listed as not built. So are the layout of biquad A, its configuration of kind analog,
