@@ -86,13 +86,16 @@ Findings of the first review
      - Inputs at 0.9 V in every bench; V_com 0.65 V at typical.
      - tb/review/headroom.sp and tb/review/levels.sp at code 0: input pair source 1.99 V at a 1.2 V
        gate peak at slow_cold (0.71 V left to VDDA), V_com 0.73 V (slow_cold) and 0.55 V
-       (fast_hot), pair drain limit 1.38 V and 1.12 V against drains of 0.80 V and 0.62 V. Step at
-       both input common-mode ends not yet run.
+       (fast_hot), pair drain limit 1.38 V and 1.12 V against drains of 0.80 V and 0.62 V. make
+       crossings (doc/crossings.md), on the circuit before the enable block: steps at codes 0 and
+       31 and THD at the 4 us and 20 us codes agree between inputs at 0.75 and 1.05 V at slow_cold
+       and fast_hot.
      - headroom shown
    * - R10
      - Level shifters may not flip at VDDA 3.6 V with VDDD 1.08 V at ss, -40 C.
      - Keepers 0.3u/5u against 2u pull-downs (netlist/level_shift.spice).
-     - tb/blocks/level_shift_cross.sp: flips both ways in 59 and 60 ns at that crossing.
+     - tb/blocks/level_shift_cross.sp: flips both ways in 59 and 60 ns at that crossing. make
+       crossings, case level_shift_cross: the whole macro still switches span there (doc/crossings.md).
      - shown
    * - R11
      - The V_CM and span buffers had no stability row.

@@ -2,7 +2,8 @@
 
 Touvra is a tunable pulse-shaping filter macro for a barcode-scanner microcontroller on IHP SG13G2.
 It is a fifth-order, fully differential gm-C filter whose step response peaks at a time set by five
-static tune pins, from about 2.8 us to about 31 us at typical. It sits between a photodiode amplifier
+static tune pins, from 2.74 us to 30.2 us at typical (step bench in the sign-off run of the Results
+section, schematic). It sits between a photodiode amplifier
 and the ADC, and it implements
 
 H(s) = s (1513.6 - 76.52 s + 38.45 s^2) / (1681.8 + 1484.5 s + 581.9 s^2 + 128.6 s^3 + 16.4 s^4 + s^5)
@@ -21,9 +22,9 @@ and cap_cmim. No layout exists yet, so every net carries an estimated wire load 
 planned route, from the kit's Magic extraction rules).
 
 After PD falls, the bias starts within a microsecond, and the enable block holds the output copies'
-cascode lines at VSS until a ramp started by the bias has passed their level, about 10 us later at
-typical. By then vtune has reached its tap, so the filter's loops close damped and the output settles
-without ringing.
+cascode lines at VSS until a ramp started by the bias has passed their level. The ramp (a quarter
+unit of bias current into 2 pF) is timed for about 10 us at typical. By then vtune has reached its tap, so the filter's loops
+close damped and the output settles without ringing.
 
 ## Block diagram
 
@@ -150,6 +151,8 @@ total within 2 %.
 ranges that the three corners do not reach (low supply when hot, passives against transistors,
 VDDA 3.6 V with VDDD 1.08 V, both input common-mode ends, 10 uA at VCM), with plain ngspice and
 never in CI. It writes a results file per case and a table under `build/crossings/`.
+`make span-switch CORNER=typical` runs `tb/review/span_switch.sp`: a power-down release at code 4
+and three span changes, printing each node pair's differential and common-mode excursions.
 
 ## Documents
 

@@ -226,6 +226,16 @@ group do not start and stop together. The enable block now feeds the switched NM
 lines through resistors sized against each group's gate area, so a group turns on and off over about
 2 us.
 
+**THD over 1 % in three mismatch samples.** With every node pair's common mode within 11 mV,
+samples 9 and 10 still give 1.06 and 1.10 % at the 4 us code and sample 5 1.19 % at the 20 us code
+(thd bench, typical, sign-off run). The cause is not traced yet; the bias block, not yet sized for
+matching, moves each sample's code and gain. Open.
+
+**Common-mode overshoot after the release.** While the copies turn on, the node common modes
+overshoot V_CM once, by up to 609 mV on N5 (make span-switch, typical), because a group's NMOS copies
+and PMOS mirrors do not start together and the common-mode loops can correct only a few microamperes.
+Open; a slower ramp or a hold of the node pairs at V_CM during the ramp are the candidates.
+
 **Operating points lost at fast_hot and slow_cold.** With the integral path of cm_reg and the
 enable block in place, ngspice finds no operating point for some whole-macro step runs at fast_hot
 (code 9, "timestep too small" at node inp), and for the common-mode loop deck at slow_cold; at
