@@ -103,3 +103,12 @@ def test_flat_file_reads_but_cannot_be_measured(cases):
 def test_bad_traces_are_refused(time, value, reason):
     with pytest.raises(MeasurementError, match=reason):
         check_trace(time, value)
+
+
+def test_parse_number_reads_a_figure_and_refuses_garble():
+    from touvra.waveform import parse_number
+
+    assert parse_number("-2.5e-06", "here") == -2.5e-06
+    for token in ("3.0#1", "", "nan", "-inf"):
+        with pytest.raises(MeasurementError, match="here"):
+            parse_number(token, "here")

@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -40,6 +41,17 @@ class Record:
         if not 0 <= index < len(self.signals):
             raise MeasurementError(f"{self.path}: no vector {index}, it holds {len(self.signals)}")
         return self.signals[index]
+
+
+def parse_number(token, where, hint=""):
+    """A printed figure as a finite float, or a MeasurementError that names where it stood."""
+    try:
+        value = float(token)
+    except ValueError:
+        raise MeasurementError(f"{where}: {token!r} is not a number") from None
+    if not math.isfinite(value):
+        raise MeasurementError(f"{where} is {token}{hint}")
+    return value
 
 
 def _is_number(token):

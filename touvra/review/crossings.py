@@ -1,5 +1,4 @@
 import argparse
-import math
 import os
 import re
 import subprocess
@@ -14,7 +13,7 @@ from touvra.benches.macro import STEP_SIZE, SimulationError, _spiceinit, nearest
 from touvra.benches.step import settled_output
 from touvra.ideal import gain_peak, gain_peak_frequency, peak_value
 from touvra.measure import shape_error, step_peak, thd
-from touvra.waveform import MeasurementError, read_wrdata
+from touvra.waveform import MeasurementError, parse_number, read_wrdata
 
 ROOT = Path(__file__).resolve().parents[2]
 OUT = ROOT / "build" / "crossings"
@@ -326,12 +325,7 @@ def read_figures(text, required, optional=()):
         if not match or match.group(1) not in wanted:
             continue
         name, token = match.groups()
-        try:
-            value = float(token)
-        except ValueError:
-            raise MeasurementError(f"line {number}: {name}: {token!r} is not a number") from None
-        if not math.isfinite(value):
-            raise MeasurementError(f"line {number}: {name} is {token}")
+        value = parse_number(token, f"line {number}: {name}")
         if name in figures and figures[name] != value:
             raise MeasurementError(f"line {number}: {name} printed twice, {figures[name]:g} "
                                    f"and {value:g}")
@@ -490,12 +484,7 @@ def read_results(path):
             outcome.failure = failed.group(2)
         elif match:
             run, name, token = match.groups()
-            try:
-                value = float(token)
-            except ValueError:
-                raise MeasurementError(f"{path}:{number}: {token!r} is not a number") from None
-            if not math.isfinite(value):
-                raise MeasurementError(f"{path}:{number}: {run} {name} is {token}")
+            value = parse_number(token, f"{path}:{number}: {run} {name}")
             figures = outcomes.setdefault(run, Outcome()).figures
             if name in figures:
                 raise MeasurementError(f"{path}:{number}: {run} {name} given twice")

@@ -5,7 +5,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from touvra.waveform import MeasurementError
+from touvra.waveform import MeasurementError, parse_number
 
 # group name, subcircuits, device name prefixes (none: every device inside)
 GROUPS = (
@@ -77,13 +77,8 @@ def read_listing(path):
         if not match:
             raise MeasurementError(f"{path}:{number}: not a 'name = value' line: {line.strip()!r}")
         name, text = match.groups()
-        try:
-            value = float(text)
-        except ValueError:
-            raise MeasurementError(f"{path}:{number}: {name}: {text!r} is not a number") from None
-        if not math.isfinite(value):
-            raise MeasurementError(f"{path}:{number}: {name} is {text} "
-                                   "(a fully-on switch can give negative noise power)")
+        value = parse_number(text, f"{path}:{number}: {name}",
+                             " (a fully-on switch can give negative noise power)")
 
         if name == TOTAL:
             if total is not None:
