@@ -24,6 +24,11 @@ xbias pd pdb 0 hi hi 0 vbp vbpc vbn vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vbp
 xdac 0 hi 0 hi 0 hi pd pdb vbase vspan vtune vdd 0 tune_dac
 cvcm vcm 0 10p
 
+* start of the operating-point search: each cm_reg's integrator node z sits 1.7 to 1.9 V below
+* VDDA at every corner; started from zero, ngspice finds no operating point at slow_cold
+.nodeset v(xcm1.z)={vdd-1.75} v(xcm2.z)={vdd-1.75} v(xcm3.z)={vdd-1.75} v(xcm4.z)={vdd-1.75}
+.nodeset v(xcm5.z)={vdd-1.75}
+
 * load drivers for the output pairs, inputs quiet at 0.9 V
 vq q 0 0.9
 xdrv q q dp dn vtune vbpt vbns vdd 0 gm_in

@@ -48,6 +48,11 @@ rt3 t3s tune3 1k
 rt4 t4s tune4 1k
 
 xdut vdda vddd 0 inp inn out vcm pd tune0 tune1 tune2 tune3 tune4 touvra
+* start of the operating-point search: each cm_reg's integrator node z sits 1.7 to 1.9 V below
+* VDDA at every corner; started from zero, ngspice finds no operating point at fast_hot
+.nodeset v(xdut.xfilter.xs1.xcm1.z)={vdd-1.75} v(xdut.xfilter.xsb.xcm2.z)={vdd-1.75}
+.nodeset v(xdut.xfilter.xsb.xcm3.z)={vdd-1.75} v(xdut.xfilter.xsa.xcm4.z)={vdd-1.75}
+.nodeset v(xdut.xfilter.xsa.xcm5.z)={vdd-1.75}
 cadc out 0 2p
 cvcm vcm 0 10p
 

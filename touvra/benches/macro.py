@@ -22,6 +22,14 @@ RAMP = 2e-6
 EDGE_STEP = 4e-9
 
 
+# start of the operating-point search: each cm_reg's integrator node z sits 1.7 to 1.9 V below
+# VDDA at every corner; started from zero, ngspice finds no operating point at fast_hot. A run
+# with uic (the wake-up) ignores it
+NODESET = "\n".join(
+    f".nodeset v(xdut.xfilter.{path}.z)={{vdd-1.75}}"
+    for path in ("xs1.xcm1", "xsb.xcm2", "xsb.xcm3", "xsa.xcm4", "xsa.xcm5"))
+
+
 CODES = 32
 CODE_RATIO = 1.08  # design step in peak time from one code to the next
 
@@ -110,6 +118,7 @@ cip inp 0 2p
 cin inn 0 2p
 {self._pins(code, pd_wave)}
 xdut vdda vddd 0 inp inn out vcm pd tune0 tune1 tune2 tune3 tune4 touvra
+{NODESET}
 cadc out 0 2p
 cvcm vcm 0 10p
 .control
