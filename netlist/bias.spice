@@ -1,40 +1,45 @@
 .subckt bias pd pdb t3 t3b t4 t4b vbp vbpc vbn vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vbpt vbns vcm vbase vspan vdd vss
 
 * beta multiplier
-xgen_pa gen_a_cas gen_p vdd vdd sg13_hv_pmos w=4u l=2u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u ; unit source, 1:1 mirror
+xgen_pa gen_a_cas gen_p vdd vdd sg13_hv_pmos w=16u l=8u ng=2 ad=4.64p as=4.64p pd=33.16u ps=33.16u ; unit source, 1:1 mirror; every device on gen_p is this long unit, sixteen times the filter's unit area, because its ratio sets k
 xgen_pac gen_nc gen_pc gen_a_cas vdd sg13_hv_pmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u ; unit cascode
 xgen_rcn gen_nc gen_n vss rhigh w=0.5u l=147u b=0 ; sink drain 0.4 v above vss
 xgen_nac gen_n gen_nc gen_a_foot vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; unit cascode
-xgen_na gen_a_foot gen_n vss vss sg13_hv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; unit sink, beta_b
-xgen_pb gen_b_cas gen_p vdd vdd sg13_hv_pmos w=4u l=2u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u ; unit source
+xgen_na gen_a_foot gen_n vss vss sg13_hv_nmos w=16u l=8u ng=4 ad=4.64p as=4.64p pd=34.32u ps=34.32u ; four sinks, beta_b; every device on gen_n is this long unit, sixteen times the filter's unit area at a quarter of its density, because its threshold offset against xgen_nb sets the generator current
+xgen_pb gen_b_cas gen_p vdd vdd sg13_hv_pmos w=16u l=8u ng=2 ad=4.64p as=4.64p pd=33.16u ps=33.16u ; unit source
 xgen_pbc gen_p gen_pc gen_b_cas vdd sg13_hv_pmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u ; unit cascode
 xgen_rcp gen_p gen_pc vss rhigh w=0.5u l=154u b=0 ; source drain 0.4 v below vdd
 xgen_nbc gen_pc gen_nc gen_b_foot vss sg13_hv_nmos w=4u l=1u ng=4 ad=1.16p as=1.16p pd=10.32u ps=10.32u ; k times the cascode
-xgen_nb gen_b_foot gen_n gen_degen vss sg13_hv_nmos w=4u l=2u ng=4 ad=1.16p as=1.16p pd=10.32u ps=10.32u ; k = 4
-xgen_rb gen_degen vss vss rppd w=0.5u l=186.5u b=0 ; r_b for 1 ua at typical
+xgen_nb gen_b_foot gen_n gen_degen vss sg13_hv_nmos w=64u l=8u ng=16 ad=18.56p as=18.56p pd=137.28u ps=137.28u ; k = 4
+xgen_rb gen_degen vss vss rppd w=0.5u l=125.2u b=0 ; r_b for 1 ua at typical
 
 * start-up
 * start is held low in power-down and charged to vdd once the generator conducts, so the
 * injector is off and draws nothing in either state
-xstart_sense start gen_p vdd vdd sg13_hv_pmos w=4u l=2u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u ; about 1 ua while charging
+xstart_sense start gen_p vdd vdd sg13_hv_pmos w=16u l=8u ng=2 ad=4.64p as=4.64p pd=33.16u ps=33.16u ; about 1 ua while charging
 xstart_cap start vss cap_cmim w=10u l=10u ; holds start low through a slow supply ramp
 xstart_enable start_feed pd vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; switch
 xstart_inject gen_nc start start_feed vdd sg13_hv_pmos w=0.5u l=4u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u ; a few ua of kick
 xstart_reset start pd vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u ; switch
 
 * pmos line distribution
-xdist_p dist_p_cas vbp vdd vdd sg13_hv_pmos w=16u l=2u ng=4 ad=4.64p as=4.64p pd=34.32u ps=34.32u ; four units to slew the line load
+xdist_p1 dist_p_cas vbp dist_p_s vdd sg13_hv_pmos w=32u l=2u ng=8 ad=9.28p as=9.28p pd=68.64u ps=68.64u ; four units' density in a stack of two, four times their area, so that every pmos copy inherits a small offset
+xdist_p2 dist_p_s vbp vdd vdd sg13_hv_pmos w=32u l=2u ng=8 ad=9.28p as=9.28p pd=68.64u ps=68.64u ; four units' current slews the line load
 xdist_pc vbp vbpc dist_p_cas vdd sg13_hv_pmos w=16u l=1u ng=4 ad=4.64p as=4.64p pd=34.32u ps=34.32u ; four unit cascodes
 xdist_rp vbp vbpc vss rhigh w=0.5u l=38.6u b=0 ; generator drop at four times the current
 xdist_pnc vbpc gen_nc dist_p_foot vss sg13_hv_nmos w=4u l=1u ng=4 ad=1.16p as=1.16p pd=10.32u ps=10.32u ; four unit cascodes
-xdist_pn dist_p_foot gen_n vss vss sg13_hv_nmos w=4u l=2u ng=4 ad=1.16p as=1.16p pd=10.32u ps=10.32u ; four unit sinks
+xdist_pn dist_p_foot gen_n vss vss sg13_hv_nmos w=64u l=8u ng=16 ad=18.56p as=18.56p pd=137.28u ps=137.28u ; sixteen sinks at a quarter density
 
 * nmos line distribution
-xdist_np dist_n_cas gen_p vdd vdd sg13_hv_pmos w=4u l=2u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u ; unit source
+xdist_np dist_n_cas gen_p vdd vdd sg13_hv_pmos w=16u l=8u ng=2 ad=4.64p as=4.64p pd=33.16u ps=33.16u ; unit source
 xdist_npc vbnc gen_pc dist_n_cas vdd sg13_hv_pmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u ; unit cascode
 xdist_rn vbnc vbn vss rhigh w=0.5u l=107u b=0 ; 0.13 v less than the generator, so the copies' cascodes keep their saturation at the negative output peak when cold
 xdist_nc vbn vbnc dist_n_foot vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; unit cascode
-xdist_n dist_n_foot vbn vss vss sg13_hv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; unit sink
+* the diode is nine units, three in parallel and three in series, at the unit's current density, so
+* that its threshold offset, which every nmos copy in the macro inherits, is a third of a unit's
+xdist_n1 dist_n_foot vbn dist_n_s1 vss sg13_hv_nmos w=3u l=2u ng=3 ad=0.87p as=0.87p pd=7.74u ps=7.74u ; three units in parallel
+xdist_n2 dist_n_s1 vbn dist_n_s2 vss sg13_hv_nmos w=3u l=2u ng=3 ad=0.87p as=0.87p pd=7.74u ps=7.74u ; in series, so the stack runs at the unit's w/l
+xdist_n3 dist_n_s2 vbn vss vss sg13_hv_nmos w=3u l=2u ng=3 ad=0.87p as=0.87p pd=7.74u ps=7.74u
 
 * power-down clamps
 xoff_gp gen_p pdb vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; switch
@@ -138,16 +143,25 @@ xpc3_sink pc3_foot nc3_gate vss vss sg13_hv_nmos w=2u l=2u ng=2 ad=0.58p as=0.58
 xpc3_off vbpc3 en3 vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u ; switch
 
 * degenerated tail line, one diode unit of the tail's geometry
-xpt_dio vbpt vbpt pt_src vdd sg13_hv_pmos w=8u l=2u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u ; tail unit
+xpt_dio1 vbpt vbpt pt_s vdd sg13_hv_pmos w=16u l=2u ng=2 ad=4.64p as=4.64p pd=33.16u ps=33.16u ; tail unit's density in a stack of two, four times its area for matching
+xpt_dio2 pt_s vbpt pt_src vdd sg13_hv_pmos w=16u l=2u ng=2 ad=4.64p as=4.64p pd=33.16u ps=33.16u
 xpt_r pt_src vdd vss rppd w=1u l=570u b=0 ; tail unit, 0.3 v at 2 ua
 xpt_sinkc vbpt vbnc pt_foot vss sg13_hv_nmos w=2u l=1u ng=2 ad=0.58p as=0.58p pd=5.16u ps=5.16u ; two unit cascodes
-xpt_sink pt_foot vbn vss vss sg13_hv_nmos w=2u l=2u ng=2 ad=0.58p as=0.58p pd=5.16u ps=5.16u ; two units
+xpt_sink1 pt_foot vbn pt_s1 vss sg13_hv_nmos w=6u l=2u ng=6 ad=1.74p as=1.74p pd=15.48u ps=15.48u ; two units' density in a stack of three, nine times a pair's area for matching
+xpt_sink2 pt_s1 vbn pt_s2 vss sg13_hv_nmos w=6u l=2u ng=6 ad=1.74p as=1.74p pd=15.48u ps=15.48u
+xpt_sink3 pt_s2 vbn vss vss sg13_hv_nmos w=6u l=2u ng=6 ad=1.74p as=1.74p pd=15.48u ps=15.48u
 xpt_off vbpt pdb vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; switch
 
 * degenerated sink line, one diode unit of the sink's geometry
-xns_src ns_cas vbp vdd vdd sg13_hv_pmos w=8u l=2u ng=2 ad=2.32p as=2.32p pd=17.16u ps=17.16u ; two units
-xns_srcc vbns vbpc ns_cas vdd sg13_hv_pmos w=8u l=1u ng=2 ad=2.32p as=2.32p pd=17.16u ps=17.16u ; two unit cascodes
-xns_dio vbns vbns ns_src vss sg13_hv_nmos w=2u l=2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u ; sink unit
+* fed by one tail unit of the vbpt line, so that the sinks track the tails: m1 in gm_in carries their
+* difference, a fifth of the tail current, and the output copies mirror m1, so a sink line drawn
+* from another line would move the supply current five times its own error
+xns_tail1 vbns vbpt ns_tail_s vdd sg13_hv_pmos w=16u l=2u ng=2 ad=4.64p as=4.64p pd=33.16u ps=33.16u ; tail unit, as xpt_dio
+xns_tail2 ns_tail_s vbpt ns_tail_src vdd sg13_hv_pmos w=16u l=2u ng=2 ad=4.64p as=4.64p pd=33.16u ps=33.16u
+xns_tail_r ns_tail_src vdd vss rppd w=1u l=570u b=0 ; tail unit, 0.3 v at 2 ua
+xns_dio1 vbns vbns ns_s1 vss sg13_hv_nmos w=6u l=2u ng=3 ad=1.74p as=1.74p pd=13.74u ps=13.74u ; sink unit's density in a stack of three, nine times its area: its offset against the tails moves m1
+xns_dio2 ns_s1 vbns ns_s2 vss sg13_hv_nmos w=6u l=2u ng=3 ad=1.74p as=1.74p pd=13.74u ps=13.74u
+xns_dio3 ns_s2 vbns ns_src vss sg13_hv_nmos w=6u l=2u ng=3 ad=1.74p as=1.74p pd=13.74u ps=13.74u
 xns_r ns_src vss vss rppd w=1u l=475u b=0 ; sink unit, 0.25 v at 2 ua
 xns_off vbns pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; switch
 

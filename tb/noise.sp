@@ -59,6 +59,9 @@ cvcm vcm 0 10p
 * worst code at a quarter of the run time
 .control
 set num_threads=1
+* when its operating-point search fails, ngspice falls back on a transient; this one ramps the
+* supplies over 10 us and runs to 40 us, so that the slow nodes settle before the analysis
+optran 1 1 1 20n 40u 10u
 let worst = 0
 let worstcode = -1
 foreach code 0 7 8 15 16 23 24 31

@@ -49,6 +49,9 @@ cvcm vcm 0 10p
 
 .control
 set num_threads=1
+* when its operating-point search fails, ngspice falls back on a transient; this one ramps the
+* supplies over 10 us and runs to 40 us, so that the slow nodes settle before the analysis
+optran 1 1 1 20n 40u 10u
 save vdda#branch vddd#branch
 tran 100n 40u
 meas tran ia avg i(vdda) from=30u to=40u

@@ -59,6 +59,9 @@ cvcm vcm 0 10p
 * the maximum step keeps the highest harmonic at four points a period or more
 .control
 set num_threads=1
+* when its operating-point search fails, ngspice falls back on a transient; this one ramps the
+* supplies over 10 us and runs to 40 us, so that the slow nodes settle before the analysis
+optran 1 1 1 20n 40u 10u
 save out
 let stop = settle + periods/frequency
 let max_step = 1/(4*harmonics*frequency)

@@ -58,6 +58,9 @@ cvcm vcm 0 10p
 
 .control
 set num_threads=1
+* when its operating-point search fails, ngspice falls back on a transient; this one ramps the
+* supplies over 10 us and runs to 40 us, so that the slow nodes settle before the analysis
+optran 1 1 1 20n 40u 10u
 set codes = ( 4 26 )
 set us = "_us"
 save out vcm xdut.xfilter.n1p xdut.xfilter.n1n xdut.xfilter.n2p xdut.xfilter.n2n

@@ -30,6 +30,11 @@ NODESET = "\n".join(
     for path in ("xs1.xcm1", "xsb.xcm2", "xsb.xcm3", "xsa.xcm4", "xsa.xcm5"))
 
 
+# when its operating-point search fails, ngspice falls back on a transient; this one ramps the
+# supplies over 10 us and runs to 40 us, so that the slow nodes settle before the analysis
+OPTRAN = "optran 1 1 1 20n 40u 10u"
+
+
 CODES = 32
 CODE_RATIO = 1.08  # design step in peak time from one code to the next
 
@@ -123,6 +128,7 @@ cadc out 0 2p
 cvcm vcm 0 10p
 .control
 set num_threads=1
+{OPTRAN}
 save out inp inn
 {control}
 .endc
