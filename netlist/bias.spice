@@ -153,12 +153,9 @@ xpt_sink3 pt_s2 vbn vss vss sg13_hv_nmos w=6u l=2u ng=6 ad=1.74p as=1.74p pd=15.
 xpt_off vbpt pdb vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; switch
 
 * degenerated sink line, one diode unit of the sink's geometry
-* fed by one tail unit of the vbpt line, so that the sinks track the tails: m1 in gm_in carries their
-* difference, a fifth of the tail current, and the output copies mirror m1, so a sink line drawn
-* from another line would move the supply current five times its own error
-xns_tail1 vbns vbpt ns_tail_s vdd sg13_hv_pmos w=16u l=2u ng=2 ad=4.64p as=4.64p pd=33.16u ps=33.16u ; tail unit, as xpt_dio
-xns_tail2 ns_tail_s vbpt ns_tail_src vdd sg13_hv_pmos w=16u l=2u ng=2 ad=4.64p as=4.64p pd=33.16u ps=33.16u
-xns_tail_r ns_tail_src vdd vss rppd w=1u l=570u b=0 ; tail unit, 0.3 v at 2 ua
+xns_src1 ns_cas vbp ns_s vdd sg13_hv_pmos w=16u l=2u ng=4 ad=4.64p as=4.64p pd=34.32u ps=34.32u ; two units' density in a stack of two, four times their area for matching
+xns_src2 ns_s vbp vdd vdd sg13_hv_pmos w=16u l=2u ng=4 ad=4.64p as=4.64p pd=34.32u ps=34.32u
+xns_srcc vbns vbpc ns_cas vdd sg13_hv_pmos w=8u l=1u ng=2 ad=2.32p as=2.32p pd=17.16u ps=17.16u ; two unit cascodes
 xns_dio1 vbns vbns ns_s1 vss sg13_hv_nmos w=6u l=2u ng=3 ad=1.74p as=1.74p pd=13.74u ps=13.74u ; sink unit's density in a stack of three, nine times its area: its offset against the tails moves m1
 xns_dio2 ns_s1 vbns ns_s2 vss sg13_hv_nmos w=6u l=2u ng=3 ad=1.74p as=1.74p pd=13.74u ps=13.74u
 xns_dio3 ns_s2 vbns ns_src vss sg13_hv_nmos w=6u l=2u ng=3 ad=1.74p as=1.74p pd=13.74u ps=13.74u

@@ -21,8 +21,6 @@ Touvra output noise at the span edges, 1 kHz to 1 MHz
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd_core}
 
-.csparam vcore={vdd_core}
-
 * quiet inputs at 0.9 V through 1 kohm and 2 pF of pin capacitance
 vip inps 0 dc 0.9 ac 1
 vin inns 0 0.9
@@ -32,12 +30,13 @@ cip inp 0 2p
 cin inn 0 2p
 
 * pd low, code set below
+.param c0=0 c1=0 c2=0 c3=0 c4=0
 vpd pds 0 0
-vt0 t0s 0 0
-vt1 t1s 0 0
-vt2 t2s 0 0
-vt3 t3s 0 0
-vt4 t4s 0 0
+vt0 t0s 0 {c0*vdd_core}
+vt1 t1s 0 {c1*vdd_core}
+vt2 t2s 0 {c2*vdd_core}
+vt3 t3s 0 {c3*vdd_core}
+vt4 t4s 0 {c4*vdd_core}
 rpd pds pd 1k
 rt0 t0s tune0 1k
 rt1 t1s tune1 1k
@@ -46,6 +45,14 @@ rt3 t3s tune3 1k
 rt4 t4s tune4 1k
 
 xdut vdda vddd 0 inp inn out vcm pd tune0 tune1 tune2 tune3 tune4 touvra
+* start of the operating-point search for the level shifters, whose keepers latch: each output at
+* the rail that its pin sets; started from zero, ngspice misses it at fast_hot for some codes
+.nodeset v(xdut.pdh)=0 v(xdut.pdhb)={vdd}
+.nodeset v(xdut.t0)={(c0)*vdd} v(xdut.t0b)={(1-(c0))*vdd}
+.nodeset v(xdut.t1)={(c1)*vdd} v(xdut.t1b)={(1-(c1))*vdd}
+.nodeset v(xdut.t2)={(c2)*vdd} v(xdut.t2b)={(1-(c2))*vdd}
+.nodeset v(xdut.t3)={(c3)*vdd} v(xdut.t3b)={(1-(c3))*vdd}
+.nodeset v(xdut.t4)={(c4)*vdd} v(xdut.t4b)={(1-(c4))*vdd}
 * start of the operating-point search: each cm_reg's integrator node z sits 1.7 to 1.9 V below
 * VDDA at every corner; started from zero, ngspice finds no operating point at fast_hot
 .nodeset v(xdut.xfilter.xs1.xcm1.z)={vdd-1.75} v(xdut.xfilter.xsb.xcm2.z)={vdd-1.75}
@@ -65,16 +72,17 @@ optran 1 1 1 20n 40u 10u
 let worst = 0
 let worstcode = -1
 foreach code 0 7 8 15 16 23 24 31
-  let b0 = ($code - 2*floor($code/2))*const.vcore
-  let b1 = (floor($code/2) - 2*floor($code/4))*const.vcore
-  let b2 = (floor($code/4) - 2*floor($code/8))*const.vcore
-  let b3 = (floor($code/8) - 2*floor($code/16))*const.vcore
-  let b4 = floor($code/16)*const.vcore
-  alter vt0 dc = $&b0
-  alter vt1 dc = $&b1
-  alter vt2 dc = $&b2
-  alter vt3 dc = $&b3
-  alter vt4 dc = $&b4
+  let b0 = $code - 2*floor($code/2)
+  let b1 = floor($code/2) - 2*floor($code/4)
+  let b2 = floor($code/4) - 2*floor($code/8)
+  let b3 = floor($code/8) - 2*floor($code/16)
+  let b4 = floor($code/16)
+  alterparam c0 = $&b0
+  alterparam c1 = $&b1
+  alterparam c2 = $&b2
+  alterparam c3 = $&b3
+  alterparam c4 = $&b4
+  reset
   noise v(out) vip dec 20 1k 1meg
   let vn = onoise_total*1e6
   echo "code $code: $&vn uV rms"

@@ -55,6 +55,14 @@ rt3 t3s tune3 1k
 rt4 t4s tune4 1k
 
 xdut vdda vddd 0 inp inn out vcm pd tune0 tune1 tune2 tune3 tune4 touvra
+* start of the operating-point search for the level shifters, whose keepers latch: each output at
+* the rail that its pin sets; started from zero, ngspice misses it at fast_hot for some codes
+.nodeset v(xdut.pdh)=0 v(xdut.pdhb)={vdd}
+.nodeset v(xdut.t0)={(code - 2*floor(code/2))*vdd} v(xdut.t0b)={(1-(code - 2*floor(code/2)))*vdd}
+.nodeset v(xdut.t1)={(floor(code/2) - 2*floor(code/4))*vdd} v(xdut.t1b)={(1-(floor(code/2) - 2*floor(code/4)))*vdd}
+.nodeset v(xdut.t2)={(floor(code/4) - 2*floor(code/8))*vdd} v(xdut.t2b)={(1-(floor(code/4) - 2*floor(code/8)))*vdd}
+.nodeset v(xdut.t3)={(floor(code/8) - 2*floor(code/16))*vdd} v(xdut.t3b)={(1-(floor(code/8) - 2*floor(code/16)))*vdd}
+.nodeset v(xdut.t4)={(floor(code/16))*vdd} v(xdut.t4b)={(1-(floor(code/16)))*vdd}
 * start of the operating-point search: each cm_reg's integrator node z sits 1.7 to 1.9 V below
 * VDDA at every corner; started from zero, ngspice finds no operating point at fast_hot
 .nodeset v(xdut.xfilter.xs1.xcm1.z)={vdd-1.75} v(xdut.xfilter.xsb.xcm2.z)={vdd-1.75}

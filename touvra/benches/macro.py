@@ -35,6 +35,22 @@ NODESET = "\n".join(
 OPTRAN = "optran 1 1 1 20n 40u 10u"
 
 
+
+def level_shift_start(code):
+    """Starts of the level shifters' outputs for a code with PD low, as .nodeset lines.
+
+    Their keepers latch, and started from zero ngspice misses the operating point at fast_hot
+    for some codes. Each output starts at the rail that its pin sets.
+    """
+    if not 0 <= code < CODES:
+        raise ValueError(f"tune code {code!r} is outside 0 to {CODES - 1}")
+    lines = [".nodeset v(xdut.pdh)=0 v(xdut.pdhb)={vdd}"]
+    for bit in range(5):
+        high = (code >> bit) & 1
+        lines.append(f".nodeset v(xdut.t{bit})={{{high}*vdd}} v(xdut.t{bit}b)={{{1 - high}*vdd}}")
+    return "\n".join(lines)
+
+
 CODES = 32
 CODE_RATIO = 1.08  # design step in peak time from one code to the next
 
@@ -110,6 +126,7 @@ class Macro:
 
     def _deck(self, title, stimulus, code, control, pd_wave="0", supplies=None):
         parents = "\n".join(f".include {self.root / 'netlist' / name}.spice" for name in PARENTS)
+        latches = level_shift_start(code)
         return f"""{title}
 .include {self.header}
 .include {self.cells}
@@ -124,6 +141,7 @@ cin inn 0 2p
 {self._pins(code, pd_wave)}
 xdut vdda vddd 0 inp inn out vcm pd tune0 tune1 tune2 tune3 tune4 touvra
 {NODESET}
+{latches}
 cadc out 0 2p
 cvcm vcm 0 10p
 .control

@@ -174,6 +174,41 @@ the bias block's own decks find no operating point without the 10 Gohm shunts ("
 the span buffer's compensation node). With the shunts, as in every sign-off run, they converge. The
 cause was not found.
 
+**Bias lines spread under mismatch.** Over 30 fixed seeds at typical (tb/blocks/bias_spread.sp,
+block alone) the first bias block gave sigma(I)/I of 7.8 % for the generator, 10.7 % on vbp, 8.1 %
+on vbn, 8.4 % on vbpt and 10.1 % on vbns; the span spread 11.2 %. One cause was the generator: its
+1u/2u NMOS pair and 4u/2u PMOS pair sit at unit area, and a threshold offset of a few mV against the
+100 mV across R_B moves its current by several per cent. Another was the single-unit diode of each
+line, whose offset every copy inherits. Switching off the mismatch of one device group at a time
+(the kit's `mm_ok=0`, in copies of the netlist) showed the PMOS pair first and then the NMOS pair
+as the largest terms. The generator's devices are now long units: 16u/8u on gen_p and 4u/8u at a
+quarter of the density on gen_n, sixteen times the unit area, with R_B trimmed back to 1.00 uA. The
+line diodes are stacks of units at the unit's current density (three by three on vbn, two by
+eight-wide on vbp), which keep every copy's systematic ratio. The lines then spread 1.6 % for the
+generator and 2.1 to 2.5 % on vbp, vbn, vbpt and vbns, within the 3 % of the design review.
+
+**Supply current spread by m1.** With the lines matched, the supply current at code 0 still spread
+from 469 to 553 uA over the ten samples (supply bench, typical, nominal 496 uA). M1 in gm_in carries
+the tails' current less the sinks', a fifth of the tail current, and the output copies mirror M1, so
+each per cent of difference between the tail line and the sink line moves M1 by five per cent. The
+tails come from vbn and the sinks from vbp. In the stand-in load of tb/blocks/bias_spread.sp M1
+spread 28 % with the first bias block and 9.7 % with the matched one. Two fixes were tried, and
+dropped because ngspice then found no operating point for the whole macro in most mismatch
+samples (and at fast_hot for some codes), where the present lines converge in every sample:
+- the sink line fed by one tail unit of the vbpt line: M1 spread 2.6 %, and the supply current
+  496.5 to 524.7 uA over the ten samples, nominal 500.6 uA (supply bench, typical);
+- the tail line fed by one sink unit of the vbns line, its degeneration trimmed so that the nominal
+  supply sat at 483 uA: M1 spread 2.7 %; the samples reached their operating points only by the
+  transient fallback, and at fast_hot the thd bench's code 0 run then drifted by 1.95 mV before
+  its step, so the bench gave no figure.
+The supply current is also steep in M1: 2 uA for each micrometre of the tail feed's degeneration
+resistor in the second variant (512 uA at 475 um in the supply bench, 502, 489 and 477 uA at 480,
+486 and 492 um in operating-point decks of the same netlist, typical), about 2.5 times M1's
+relative change. The present circuit gives 490.8 uA nominal and 481.3 to 533.4 uA over the ten
+samples (signoff sim signoff/touvra.toml supply --corner typical --samples 10). supply_mismatch
+stays open with that figure; the two variants above and the matching of the lines are its three
+recorded attempts.
+
 ## Output stage
 
 **Followers at 30 uA each limited THD.** The inverting side of the difference amplifier carries three
@@ -237,13 +272,18 @@ and PMOS mirrors do not start together and the common-mode loops can correct onl
 Open; a slower ramp or a hold of the node pairs at V_CM during the ramp are the candidates.
 
 **Operating points lost at fast_hot and slow_cold.** With the integral path of cm_reg and the
-enable block in place, ngspice finds no operating point for some whole-macro step runs at fast_hot
+enable block in place, ngspice found no operating point for some whole-macro step runs at fast_hot
 (code 9, "timestep too small" at node inp), and for the common-mode loop deck at slow_cold; at
-code 31, fast_hot, its transient fallback leaves OUT drifting by 1 mV before the step. The sign-off
-run of the present circuit therefore gives no figure there for the step, thd and wake-up rows, and
-none at slow_cold for the common-mode loops. Not mended yet: the integrating node z of each cm_reg
-has no dc path of its own, and a start from a supply ramp (as the wake-up run does) is the likely
-way to a sound starting state.
+code 31, fast_hot, its transient fallback left OUT drifting by 1 mV before the step. Each cm_reg's
+integrator node z has no dc path of its own, and from an all-zero start the search did not find
+it. Every bench that solves the whole macro's operating point now starts each z node at VDDA less
+1.75 V (`.nodeset`; z sits 1.67 to 1.86 V below VDDA at the three corners). With it the step, thd
+and wake-up benches gave every figure at fast_hot, and the common-mode loop deck 56.6 deg at
+slow_cold. A start is a hint only: in one mismatch sample it made the search fail where it had
+passed without it. So the benches also set the transient fallback (`optran 1 1 1 20n 40u 10u`):
+it ramps the supplies over 10 us and runs to 40 us, where ngspice's default runs 10 us without a
+ramp and stopped on "timestep too small" in that sample. The fallback then gave the same supply
+current as the search without the start (509.2 against 509.3 uA).
 
 ## Benches
 
