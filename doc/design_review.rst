@@ -189,11 +189,16 @@ Findings of the review of the first whole circuit
    * - R15
      - The bias spreads under mismatch (vbp line 0.66 to 1.19 uA); one sample drew 683 uA.
      - high
-     - Open. The project row supply_mismatch (supply current at code 0 in each of the ten samples)
-       is in place and listed as unmet; the generator and its distribution are not yet resized.
-       A supply run at typical over the ten samples gave 358 to 648 uA, two samples without an
-       operating point.
-     - supply bench, row supply_mismatch
+     - The generator's devices are long units at sixteen times the unit area (the PMOS pair then
+       the NMOS pair were its largest terms), R_B trimmed back to 1.00 uA, and each line's diode a
+       stack of units at the unit's current density. Over 30 seeds at typical (tb/blocks/bias_spread.sp,
+       block alone) sigma(I)/I is 1.6 % for the generator and 2.2 to 2.3 % on vbp, vbn, vbpt and
+       vbns (7.8 and 8.1 to 10.7 % before). supply_mismatch stays open: M1 in gm_in carries the
+       tails' current less the sinks' and spreads 9.7 %, so the supply current gives 481.3 to
+       533.4 uA over the ten samples, 490.8 uA nominal (supply bench, typical, ten samples). Two
+       variants in which one line fed the other brought M1 to 2.6 % but lost the operating point in
+       most samples; doc/failures.md has the three attempts.
+     - supply bench, row supply_mismatch; tb/blocks/bias_spread.sp
    * - R16
      - No schematic carried wire loads.
      - medium

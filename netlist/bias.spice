@@ -1,22 +1,45 @@
 .subckt bias pd pdb t3 t3b t4 t4b vbp vbpc vbn vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vbpt vbns vcm vbase vspan vdd vss
 
 * beta multiplier
-xgen_pa gen_a_cas gen_p vdd vdd sg13_hv_pmos w=16u l=8u ng=2 ad=4.64p as=4.64p pd=33.16u ps=33.16u ; unit source, 1:1 mirror; every device on gen_p is this long unit, sixteen times the filter's unit area, because its ratio sets k
+xgen_pa1 gen_a_cas gen_p xgen_pa_s1 vdd sg13_hv_pmos w=24u l=2u ng=6 ad=6.96p as=6.96p pd=51.48u ps=51.48u ; unit source, 1:1 mirror; six units in parallel, six in series: the unit's density at 36 times its area, because this pair's ratio sets k; the other devices on gen_p are four by four
+xgen_pa2 xgen_pa_s1 gen_p xgen_pa_s2 vdd sg13_hv_pmos w=24u l=2u ng=6 ad=6.96p as=6.96p pd=51.48u ps=51.48u
+xgen_pa3 xgen_pa_s2 gen_p xgen_pa_s3 vdd sg13_hv_pmos w=24u l=2u ng=6 ad=6.96p as=6.96p pd=51.48u ps=51.48u
+xgen_pa4 xgen_pa_s3 gen_p xgen_pa_s4 vdd sg13_hv_pmos w=24u l=2u ng=6 ad=6.96p as=6.96p pd=51.48u ps=51.48u
+xgen_pa5 xgen_pa_s4 gen_p xgen_pa_s5 vdd sg13_hv_pmos w=24u l=2u ng=6 ad=6.96p as=6.96p pd=51.48u ps=51.48u
+xgen_pa6 xgen_pa_s5 gen_p vdd vdd sg13_hv_pmos w=24u l=2u ng=6 ad=6.96p as=6.96p pd=51.48u ps=51.48u
 xgen_pac gen_nc gen_pc gen_a_cas vdd sg13_hv_pmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u ; unit cascode
 xgen_rcn gen_nc gen_n vss rhigh w=0.5u l=147u b=0 ; sink drain 0.4 v above vss
 xgen_nac gen_n gen_nc gen_a_foot vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; unit cascode
-xgen_na gen_a_foot gen_n vss vss sg13_hv_nmos w=16u l=8u ng=4 ad=4.64p as=4.64p pd=34.32u ps=34.32u ; four sinks, beta_b; every device on gen_n is this long unit, sixteen times the filter's unit area at a quarter of its density, because its threshold offset against xgen_nb sets the generator current
-xgen_pb gen_b_cas gen_p vdd vdd sg13_hv_pmos w=16u l=8u ng=2 ad=4.64p as=4.64p pd=33.16u ps=33.16u ; unit source
+xgen_na1 gen_a_foot gen_n xgen_na_s1 vss sg13_hv_nmos w=6u l=2u ng=6 ad=1.74p as=1.74p pd=15.48u ps=15.48u ; unit sink, beta_b; six by six at the unit's density, 36 times its area, because its threshold offset against xgen_nb sets the generator current; a long device of the same area runs the current 7 % low at fast_hot and 6 % high at slow_cold
+xgen_na2 xgen_na_s1 gen_n xgen_na_s2 vss sg13_hv_nmos w=6u l=2u ng=6 ad=1.74p as=1.74p pd=15.48u ps=15.48u
+xgen_na3 xgen_na_s2 gen_n xgen_na_s3 vss sg13_hv_nmos w=6u l=2u ng=6 ad=1.74p as=1.74p pd=15.48u ps=15.48u
+xgen_na4 xgen_na_s3 gen_n xgen_na_s4 vss sg13_hv_nmos w=6u l=2u ng=6 ad=1.74p as=1.74p pd=15.48u ps=15.48u
+xgen_na5 xgen_na_s4 gen_n xgen_na_s5 vss sg13_hv_nmos w=6u l=2u ng=6 ad=1.74p as=1.74p pd=15.48u ps=15.48u
+xgen_na6 xgen_na_s5 gen_n vss vss sg13_hv_nmos w=6u l=2u ng=6 ad=1.74p as=1.74p pd=15.48u ps=15.48u
+xgen_pb1 gen_b_cas gen_p xgen_pb_s1 vdd sg13_hv_pmos w=24u l=2u ng=6 ad=6.96p as=6.96p pd=51.48u ps=51.48u ; unit source, as xgen_pa
+xgen_pb2 xgen_pb_s1 gen_p xgen_pb_s2 vdd sg13_hv_pmos w=24u l=2u ng=6 ad=6.96p as=6.96p pd=51.48u ps=51.48u
+xgen_pb3 xgen_pb_s2 gen_p xgen_pb_s3 vdd sg13_hv_pmos w=24u l=2u ng=6 ad=6.96p as=6.96p pd=51.48u ps=51.48u
+xgen_pb4 xgen_pb_s3 gen_p xgen_pb_s4 vdd sg13_hv_pmos w=24u l=2u ng=6 ad=6.96p as=6.96p pd=51.48u ps=51.48u
+xgen_pb5 xgen_pb_s4 gen_p xgen_pb_s5 vdd sg13_hv_pmos w=24u l=2u ng=6 ad=6.96p as=6.96p pd=51.48u ps=51.48u
+xgen_pb6 xgen_pb_s5 gen_p vdd vdd sg13_hv_pmos w=24u l=2u ng=6 ad=6.96p as=6.96p pd=51.48u ps=51.48u
 xgen_pbc gen_p gen_pc gen_b_cas vdd sg13_hv_pmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u ; unit cascode
 xgen_rcp gen_p gen_pc vss rhigh w=0.5u l=154u b=0 ; source drain 0.4 v below vdd
 xgen_nbc gen_pc gen_nc gen_b_foot vss sg13_hv_nmos w=4u l=1u ng=4 ad=1.16p as=1.16p pd=10.32u ps=10.32u ; k times the cascode
-xgen_nb gen_b_foot gen_n gen_degen vss sg13_hv_nmos w=64u l=8u ng=16 ad=18.56p as=18.56p pd=137.28u ps=137.28u ; k = 4
-xgen_rb gen_degen vss vss rppd w=0.5u l=125.2u b=0 ; r_b for 1 ua at typical
+xgen_nb1 gen_b_foot gen_n xgen_nb_s1 vss sg13_hv_nmos w=24u l=2u ng=24 ad=6.96p as=6.96p pd=61.92u ps=61.92u ; k = 4, as xgen_na
+xgen_nb2 xgen_nb_s1 gen_n xgen_nb_s2 vss sg13_hv_nmos w=24u l=2u ng=24 ad=6.96p as=6.96p pd=61.92u ps=61.92u
+xgen_nb3 xgen_nb_s2 gen_n xgen_nb_s3 vss sg13_hv_nmos w=24u l=2u ng=24 ad=6.96p as=6.96p pd=61.92u ps=61.92u
+xgen_nb4 xgen_nb_s3 gen_n xgen_nb_s4 vss sg13_hv_nmos w=24u l=2u ng=24 ad=6.96p as=6.96p pd=61.92u ps=61.92u
+xgen_nb5 xgen_nb_s4 gen_n xgen_nb_s5 vss sg13_hv_nmos w=24u l=2u ng=24 ad=6.96p as=6.96p pd=61.92u ps=61.92u
+xgen_nb6 xgen_nb_s5 gen_n gen_degen vss sg13_hv_nmos w=24u l=2u ng=24 ad=6.96p as=6.96p pd=61.92u ps=61.92u
+xgen_rb gen_degen vss vss rppd w=0.5u l=185.6u b=0 ; r_b for 1 ua at typical
 
 * start-up
 * start is held low in power-down and charged to vdd once the generator conducts, so the
 * injector is off and draws nothing in either state
-xstart_sense start gen_p vdd vdd sg13_hv_pmos w=16u l=8u ng=2 ad=4.64p as=4.64p pd=33.16u ps=33.16u ; about 1 ua while charging
+xstart_sense1 start gen_p xstart_sense_s1 vdd sg13_hv_pmos w=16u l=2u ng=4 ad=4.64p as=4.64p pd=34.32u ps=34.32u ; about 1 ua while charging
+xstart_sense2 xstart_sense_s1 gen_p xstart_sense_s2 vdd sg13_hv_pmos w=16u l=2u ng=4 ad=4.64p as=4.64p pd=34.32u ps=34.32u
+xstart_sense3 xstart_sense_s2 gen_p xstart_sense_s3 vdd sg13_hv_pmos w=16u l=2u ng=4 ad=4.64p as=4.64p pd=34.32u ps=34.32u
+xstart_sense4 xstart_sense_s3 gen_p vdd vdd sg13_hv_pmos w=16u l=2u ng=4 ad=4.64p as=4.64p pd=34.32u ps=34.32u
 xstart_cap start vss cap_cmim w=10u l=10u ; holds start low through a slow supply ramp
 xstart_enable start_feed pd vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; switch
 xstart_inject gen_nc start start_feed vdd sg13_hv_pmos w=0.5u l=4u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u ; a few ua of kick
@@ -28,10 +51,16 @@ xdist_p2 dist_p_s vbp vdd vdd sg13_hv_pmos w=32u l=2u ng=8 ad=9.28p as=9.28p pd=
 xdist_pc vbp vbpc dist_p_cas vdd sg13_hv_pmos w=16u l=1u ng=4 ad=4.64p as=4.64p pd=34.32u ps=34.32u ; four unit cascodes
 xdist_rp vbp vbpc vss rhigh w=0.5u l=38.6u b=0 ; generator drop at four times the current
 xdist_pnc vbpc gen_nc dist_p_foot vss sg13_hv_nmos w=4u l=1u ng=4 ad=1.16p as=1.16p pd=10.32u ps=10.32u ; four unit cascodes
-xdist_pn dist_p_foot gen_n vss vss sg13_hv_nmos w=64u l=8u ng=16 ad=18.56p as=18.56p pd=137.28u ps=137.28u ; sixteen sinks at a quarter density
+xdist_pn1 dist_p_foot gen_n xdist_pn_s1 vss sg13_hv_nmos w=16u l=2u ng=16 ad=4.64p as=4.64p pd=41.28u ps=41.28u ; four unit sinks
+xdist_pn2 xdist_pn_s1 gen_n xdist_pn_s2 vss sg13_hv_nmos w=16u l=2u ng=16 ad=4.64p as=4.64p pd=41.28u ps=41.28u
+xdist_pn3 xdist_pn_s2 gen_n xdist_pn_s3 vss sg13_hv_nmos w=16u l=2u ng=16 ad=4.64p as=4.64p pd=41.28u ps=41.28u
+xdist_pn4 xdist_pn_s3 gen_n vss vss sg13_hv_nmos w=16u l=2u ng=16 ad=4.64p as=4.64p pd=41.28u ps=41.28u
 
 * nmos line distribution
-xdist_np dist_n_cas gen_p vdd vdd sg13_hv_pmos w=16u l=8u ng=2 ad=4.64p as=4.64p pd=33.16u ps=33.16u ; unit source
+xdist_np1 dist_n_cas gen_p xdist_np_s1 vdd sg13_hv_pmos w=16u l=2u ng=4 ad=4.64p as=4.64p pd=34.32u ps=34.32u ; unit source
+xdist_np2 xdist_np_s1 gen_p xdist_np_s2 vdd sg13_hv_pmos w=16u l=2u ng=4 ad=4.64p as=4.64p pd=34.32u ps=34.32u
+xdist_np3 xdist_np_s2 gen_p xdist_np_s3 vdd sg13_hv_pmos w=16u l=2u ng=4 ad=4.64p as=4.64p pd=34.32u ps=34.32u
+xdist_np4 xdist_np_s3 gen_p vdd vdd sg13_hv_pmos w=16u l=2u ng=4 ad=4.64p as=4.64p pd=34.32u ps=34.32u
 xdist_npc vbnc gen_pc dist_n_cas vdd sg13_hv_pmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u ; unit cascode
 xdist_rn vbnc vbn vss rhigh w=0.5u l=107u b=0 ; 0.13 v less than the generator, so the copies' cascodes keep their saturation at the negative output peak when cold
 xdist_nc vbn vbnc dist_n_foot vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; unit cascode
@@ -159,7 +188,7 @@ xns_srcc vbns vbpc ns_cas vdd sg13_hv_pmos w=8u l=1u ng=2 ad=2.32p as=2.32p pd=1
 xns_dio1 vbns vbns ns_s1 vss sg13_hv_nmos w=6u l=2u ng=3 ad=1.74p as=1.74p pd=13.74u ps=13.74u ; sink unit's density in a stack of three, nine times its area: its offset against the tails moves m1
 xns_dio2 ns_s1 vbns ns_s2 vss sg13_hv_nmos w=6u l=2u ng=3 ad=1.74p as=1.74p pd=13.74u ps=13.74u
 xns_dio3 ns_s2 vbns ns_src vss sg13_hv_nmos w=6u l=2u ng=3 ad=1.74p as=1.74p pd=13.74u ps=13.74u
-xns_r ns_src vss vss rppd w=1u l=475u b=0 ; sink unit, 0.25 v at 2 ua
+xns_r ns_src vss vss rppd w=1u l=471u b=0 ; sink unit, 0.25 v at 2 ua; 1 % short of the sinks' 475 um, which sets m1 at 1.05 units as with the first bias block
 xns_off vbns pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; switch
 
 * common-mode reference

@@ -64,7 +64,7 @@ set num_threads=1
 op
 
 * the generator's unit current is the drain current of one of its unit sources
-let unit = abs(@n.xbias.xgen_pa.nsg13_hv_pmos[ids])
+let unit = abs(@n.xbias.xgen_pa1.nsg13_hv_pmos[ids])
 let idd_ua = -1e6*i(vdd)
 let tail_ratio = abs(i(vtail_d))/unit
 let sink_ratio = abs(i(vsink_d))/unit

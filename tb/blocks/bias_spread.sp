@@ -75,7 +75,7 @@ dowhile seed <= samples
   end
   op
   let k = seed - 1
-  let const.gen[k] = 1e6*abs(@n.xbias.xgen_pa.nsg13_hv_pmos[ids])
+  let const.gen[k] = 1e6*abs(@n.xbias.xgen_pa1.nsg13_hv_pmos[ids])
   let const.vbp[k] = 1e6*i(vp_d)/16
   let const.vbn[k] = -1e6*i(vn_d)/16
   let const.vbpt[k] = 1e6*i(vt_d)/16

@@ -23,8 +23,7 @@ EDGE_STEP = 4e-9
 
 
 # start of the operating-point search: each cm_reg's integrator node z sits 1.7 to 1.9 V below
-# VDDA at every corner; started from zero, ngspice finds no operating point at fast_hot. A run
-# with uic (the wake-up) ignores it
+# VDDA at every corner; started from zero, ngspice finds no operating point at fast_hot
 NODESET = "\n".join(
     f".nodeset v(xdut.xfilter.{path}.z)={{vdd-1.75}}"
     for path in ("xs1.xcm1", "xsb.xcm2", "xsb.xcm3", "xsa.xcm4", "xsa.xcm5"))
@@ -124,9 +123,11 @@ class Macro:
             lines.append(f"rt{bit} t{bit}s tune{bit} 1k")
         return "\n".join(lines)
 
-    def _deck(self, title, stimulus, code, control, pd_wave="0", supplies=None):
+    def _deck(self, title, stimulus, code, control, pd_wave="0", supplies=None, starts=True):
         parents = "\n".join(f".include {self.root / 'netlist' / name}.spice" for name in PARENTS)
-        latches = level_shift_start(code)
+        # with uic and these starts in the deck, ngspice stopped at its first step on a level
+        # shifter's output (wake-up at fast_hot), so the wake-up run goes without them
+        starts = f"{NODESET}\n{level_shift_start(code)}" if starts else ""
         return f"""{title}
 .include {self.header}
 .include {self.cells}
@@ -140,8 +141,7 @@ cip inp 0 2p
 cin inn 0 2p
 {self._pins(code, pd_wave)}
 xdut vdda vddd 0 inp inn out vcm pd tune0 tune1 tune2 tune3 tune4 touvra
-{NODESET}
-{latches}
+{starts}
 cadc out 0 2p
 cvcm vcm 0 10p
 .control
@@ -258,6 +258,6 @@ save out inp inn
         output = f"wake_code{code}.txt"
         control = f"tran {EDGE_STEP / 4:g} {stop:g} 0 {EDGE_STEP:g} uic\nwrdata {output} v(out)"
         deck = self._deck(f"Touvra wake-up at tune code {code}", stimulus, code, control, pd_wave,
-                          supplies)
+                          supplies, starts=False)
         record, = self.run(f"wake_code{code}", deck, [output])
         return record

@@ -274,16 +274,22 @@ Open; a slower ramp or a hold of the node pairs at V_CM during the ramp are the 
 **Operating points lost at fast_hot and slow_cold.** With the integral path of cm_reg and the
 enable block in place, ngspice found no operating point for some whole-macro step runs at fast_hot
 (code 9, "timestep too small" at node inp), and for the common-mode loop deck at slow_cold; at
-code 31, fast_hot, its transient fallback left OUT drifting by 1 mV before the step. Each cm_reg's
-integrator node z has no dc path of its own, and from an all-zero start the search did not find
-it. Every bench that solves the whole macro's operating point now starts each z node at VDDA less
-1.75 V (`.nodeset`; z sits 1.67 to 1.86 V below VDDA at the three corners). With it the step, thd
-and wake-up benches gave every figure at fast_hot, and the common-mode loop deck 56.6 deg at
-slow_cold. A start is a hint only: in one mismatch sample it made the search fail where it had
-passed without it. So the benches also set the transient fallback (`optran 1 1 1 20n 40u 10u`):
-it ramps the supplies over 10 us and runs to 40 us, where ngspice's default runs 10 us without a
-ramp and stopped on "timestep too small" in that sample. The fallback then gave the same supply
-current as the search without the start (509.2 against 509.3 uA).
+code 31, fast_hot, its transient fallback left OUT drifting by 1 mV before the step. Two starts
+mend it, and every bench that solves the whole macro's operating point now sets both with
+`.nodeset`:
+- Each cm_reg's integrator node z has no dc path of its own. It starts at VDDA less 1.75 V
+  (it sits 1.67 to 1.86 V below VDDA at the three corners). That alone gave every figure of the
+  step, thd and wake-up benches at fast_hot and 56.6 deg for the common-mode loops at slow_cold,
+  but after the bias matching the search still failed for some codes at fast_hot and in one
+  mismatch sample.
+- The level shifters' keepers latch. Their outputs start at the rails that the pins set. With
+  both starts the thd bench's code 10 at fast_hot, which had failed with every ngspice option
+  tried (itl1, gminfactor, srcsteps), converged at the first gmin stepping.
+The benches also set the transient fallback (`optran 1 1 1 20n 40u 10u`), which ramps the supplies
+over 10 us and runs to 40 us; ngspice's default runs 10 us without a ramp and stopped on
+"timestep too small" in the one sample above. A fallback is still a poor start for a step: at
+fast_hot it left OUT drifting by 2.4 mV before the step, because the release transient of the
+node common modes outlasts 40 us.
 
 ## Benches
 
