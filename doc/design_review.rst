@@ -189,15 +189,15 @@ Findings of the review of the first whole circuit
    * - R15
      - The bias spreads under mismatch (vbp line 0.66 to 1.19 uA); one sample drew 683 uA.
      - high
-     - The generator's devices are long units at sixteen times the unit area (the PMOS pair then
-       the NMOS pair were its largest terms), R_B trimmed back to 1.00 uA, and each line's diode a
-       stack of units at the unit's current density. Over 30 seeds at typical (tb/blocks/bias_spread.sp,
-       block alone) sigma(I)/I is 1.6 % for the generator and 2.2 to 2.3 % on vbp, vbn, vbpt and
-       vbns (7.8 and 8.1 to 10.7 % before). supply_mismatch stays open: M1 in gm_in carries the
-       tails' current less the sinks' and spreads 9.7 %, so the supply current gives 481.3 to
-       533.4 uA over the ten samples, 490.8 uA nominal (supply bench, typical, ten samples). Two
-       variants in which one line fed the other brought M1 to 2.6 % but lost the operating point in
-       most samples; doc/failures.md has the three attempts.
+     - The generator's pairs are stacks of unit devices at the unit's density, 36 times the unit
+       area, and each line's diode a stack of units; long devices of the same area matched as well
+       but moved the current over the corners. Over 30 seeds at typical (tb/blocks/bias_spread.sp,
+       block alone) sigma(I)/I is 1.9 % for the generator, 3.0 % on vbp, 2.9 % on vbn, 2.6 % on
+       vbpt and 3.1 % on vbns (7.8 and 8.1 to 10.7 % before), about the 3 % asked. supply_mismatch
+       stays open: M1 in gm_in carries the tails' current less the sinks' and spreads 7.9 %, five
+       times the difference of its two lines. Two variants in which one line fed the other brought
+       M1 to 2.6 % but lost the operating point in most samples; doc/failures.md has the three
+       attempts and the supply figures.
      - supply bench, row supply_mismatch; tb/blocks/bias_spread.sp
    * - R16
      - No schematic carried wire loads.

@@ -233,7 +233,7 @@ xboost_out boost_ref bypass vcm_ref vss sg13_hv_nmos w=2u l=0.5u ng=1 ad=0.58p a
 * the ramp starts only when vbp conducts, so the bypass ends a fixed charge time after the
 * generator starts
 xwake_src wake_ramp vbp vdd vdd sg13_hv_pmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; a quarter unit
-xwake_cap wake_ramp vss cap_cmim w=26u l=26u ; 1 pf, about 6 us at typical
+xwake_cap wake_ramp vss cap_cmim w=36.5u l=36.5u ; 2 pf, about 9 us at typical: the stacked generator settles later than unit devices would
 xwake_reset wake_ramp pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; switch
 xwake_n1 wake1 wake_ramp vss vss sg13_hv_nmos w=0.5u l=4u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u ; long, limits the crowbar current on the slow ramp
 xwake_p1 wake1 wake_ramp vdd vdd sg13_hv_pmos w=0.5u l=4u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u ; long, as xwake_n1

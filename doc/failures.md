@@ -181,20 +181,37 @@ on vbn, 8.4 % on vbpt and 10.1 % on vbns; the span spread 11.2 %. One cause was 
 100 mV across R_B moves its current by several per cent. Another was the single-unit diode of each
 line, whose offset every copy inherits. Switching off the mismatch of one device group at a time
 (the kit's `mm_ok=0`, in copies of the netlist) showed the PMOS pair first and then the NMOS pair
-as the largest terms. The generator's devices are now long units: 16u/8u on gen_p and 4u/8u at a
-quarter of the density on gen_n, sixteen times the unit area, with R_B trimmed back to 1.00 uA. The
-line diodes are stacks of units at the unit's current density (three by three on vbn, two by
-eight-wide on vbp), which keep every copy's systematic ratio. The lines then spread 1.6 % for the
-generator and 2.1 to 2.5 % on vbp, vbn, vbpt and vbns, within the 3 % of the design review.
+as the largest terms. Long devices of sixteen times the area (4u/8u and 16u/8u, the NMOS pair at a
+quarter of the unit's density) brought the generator to 1.6 % and the lines to 2.1 to 2.5 %, but
+they moved the generator's current over the corners: 7 % low at fast_hot and 6 % high at slow_cold
+(tb/blocks/bias_levels.sp at the corners), and at fast_hot THD at the 4 us code rose from 0.93 to
+1.10 % (thd bench). The generator's pairs are now stacks of unit devices at the unit's density, six
+in parallel by six in series (36 times the area), the other devices on its lines four by four; the
+stacks keep the first block's current within 1 % at every corner (0.716, 1.002 and 1.532 uA). The
+line diodes are stacks of units as well. The spread is now 1.9 % for the generator, 3.0 % on vbp,
+2.9 % on vbn, 2.6 % on vbpt and 3.1 % on vbns, about the 3 % of the design review, with vbp and
+vbns 0.04 and 0.07 points over it in this 30-seed estimate.
+
+**V_CM left off after a release by the stacked generator.** The stacks carry many times the unit
+devices' gate capacitance, so the generator restarts in 3.3 to 3.8 us after a power-down release
+(bias_startup bench) where unit devices took 0.9 to 2.3 us. The bypass timer of the V_CM filter,
+sized for the faster restart, then ended while the reference was still moving, and V_CM held an
+error of 44 mV at typical and 90 mV at fast_hot (tb/blocks/bias_wake.sp), which the 0.6 ms filter
+carries into OUT for hundreds of microseconds: the wake-up bench at fast_hot found OUT still moving
+by 2.4 mV at the end of its 90 us record. The timer's capacitor is now 2 pF (1 pF before): 9.0,
+13.5 and 8.8 mV at typical, slow_cold and fast_hot. 4 pF gave 10.8, 15.9 and 5.0 mV, so the
+remainder is not the timer's.
 
 **Supply current spread by m1.** With the lines matched, the supply current at code 0 still spread
 from 469 to 553 uA over the ten samples (supply bench, typical, nominal 496 uA). M1 in gm_in carries
 the tails' current less the sinks', a fifth of the tail current, and the output copies mirror M1, so
 each per cent of difference between the tail line and the sink line moves M1 by five per cent. The
 tails come from vbn and the sinks from vbp. In the stand-in load of tb/blocks/bias_spread.sp M1
-spread 28 % with the first bias block and 9.7 % with the matched one. Two fixes were tried, and
+spread 28 % with the first bias block and 7.9 % with the matched one. Two fixes were tried, and
 dropped because ngspice then found no operating point for the whole macro in most mismatch
-samples (and at fast_hot for some codes), where the present lines converge in every sample:
+samples (and at fast_hot for some codes), where the present lines converged in every sample. Both
+were tried before the level shifters' starts were found (see Operating points lost, below), which
+later mended the search at fast_hot; neither was tried again with them:
 - the sink line fed by one tail unit of the vbpt line: M1 spread 2.6 %, and the supply current
   496.5 to 524.7 uA over the ten samples, nominal 500.6 uA (supply bench, typical);
 - the tail line fed by one sink unit of the vbns line, its degeneration trimmed so that the nominal
