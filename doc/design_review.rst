@@ -182,10 +182,13 @@ Findings of the review of the first whole circuit
        with a copy of the tail unit, and that node drives 500 kohm-degenerated node sources, so the
        pair balances at dc within its offset (about 550 uS from common mode to correction current
        at dc, against 5.6 uS before). vbnc stays 0.13 V lower than the generator's.
-     - thd bench at typical over the ten sign-off samples, before the bias matching: every node
-       pair within 11 mV of V_CM at 1 Vpp (25 mV allowed), the cascode that writes each positive
-       node at least 0.236 V from its knee (0.15 V asked), samples 1 to 7 at 0.30 to 0.76 % (4 us);
-       cm_loop 54.5 deg (typical), 56.3 deg (slow_cold), 50.1 deg (fast_hot)
+     - signoff sim signoff/touvra.toml thd --corner typical --samples 10, with the matched bias
+       block (before its 2 pF bypass timer): every node pair within 17.3 mV of V_CM at 1 Vpp (25 mV
+       allowed), the cascode that writes each positive node at least 0.193 V from its knee (0.15 V
+       asked); THD at the 4 us code 0.34 to 0.58 % in all ten samples, at the 20 us code 0.38 to
+       0.996 % in eight, and no figure in samples 5 and 6, whose operating points came from ngspice's
+       transient fallback and left OUT moving before the step; cm_loop 54.8 deg (typical), 56.6 deg
+       (slow_cold), 50.4 deg (fast_hot), one signoff sim run each
    * - R15
      - The bias spreads under mismatch (vbp line 0.66 to 1.19 uA); one sample drew 683 uA.
      - high
@@ -222,12 +225,14 @@ Findings of the review of the first whole circuit
        The switched NMOS and PMOS cascode lines reach the copies through resistors, so a span change
        turns a group on or off over about 2 us. The wake-up and power-down runs hold a 4 ns maximum
        step throughout.
-     - wakeup and powerdown benches; tb/review/span_switch.sp at typical (make span-switch): the
-       node common modes move by at most 78 mV (N5, group 3 turning on) when TUNE3 and TUNE4 switch
+     - wakeup and powerdown benches; tb/review/span_switch.sp at typical (make span-switch, run
+       before the bias matching): the node common modes move by at most 78 mV (N5, group 3 turning on) when TUNE3 and TUNE4 switch
        the span with PD low, against 576 mV without the resistors. In the same run the release at
        code 4 keeps every node pair's differential voltage within 9 mV, but the common modes, which
        rise from their power-down levels, overshoot V_CM once by up to 609 mV (N5) while the copies
-       turn on; that part of the fix is open. Wakeup bench at typical: 11.6 us, powerdown 0.0023 uA.
+       turn on; that part of the fix is open. With the matched bias block, one signoff sim run per
+       corner: wake-up 9.4 us (typical), 11.6 us (slow_cold) and 5.6 us (fast_hot); power-down
+       current 0.073 uA at fast_hot.
    * - R19
      - Quieting M1 by overdrive or its own degeneration loses g_m2 in the same ratio.
      - high

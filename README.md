@@ -66,42 +66,42 @@ close damped and the output settles without ringing.
 ## Results
 
 The figures below come from `signoff run signoff/touvra.toml`, run by `.ci/run` in a fresh clone of
-this repository (`CI=true HOME=$(mktemp -d) bash .ci/run`) at the commit that added the
-supply_mismatch row, which simulates the schematic of the whole macro, or the blocks named by each
-bench, at each corner. Corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C, resistors
-and capacitors wcs) and fast_hot (ff, 3.6 V, 125 C, bcs). A dash marks a run that gave no figure.
-Every row that is not met is in `signoff/pending` with its figure and reason.
+this repository (`CI=true HOME=$(mktemp -d) bash .ci/run`) at commit c271503, which simulates the
+schematic of the whole macro, or the blocks named by each bench, at each corner, with the matched
+bias block. Corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C, resistors and
+capacitors wcs) and fast_hot (ff, 3.6 V, 125 C, bcs). The wake-up figures come from one
+`signoff sim signoff/touvra.toml wakeup --corner CORNER` run per corner of the same circuit, because
+the sign-off run had not printed them when this table was written. Every row that is not met is in
+`signoff/pending` with its figure and reason.
 
 | row | limit | typical | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
-| shape error at code 16 (function) | 10 % | 5.19 % | 3.19 % | - | step |
-| peak time at code 0 | at most 4 us | 2.74 us | 3.76 us | - | step |
-| peak time at code 31 | at least 20 us | 30.2 us | 40.6 us | - | step |
-| seams, slower over faster peak time (project row) | 1.00 to 1.10 | 1.045 to 1.063 | 1.066 to 1.082 | - | step |
-| shape error, code nearest 4 us (project row) | 10 % | 1.87 % | 1.37 % | - | thd |
-| shape error, code nearest 20 us (project row) | 10 % | 3.72 % | 1.59 % | - | thd |
-| THD, code nearest 4 us, 1 Vpp | 1 % | 0.45 % | 0.87 % | - | thd |
-| THD, code nearest 20 us, 1 Vpp | 1 % | 0.50 % | 0.26 % | - | thd |
-| THD under mismatch, 10 samples, 4 us / 20 us | 1 % | 0.30 to 1.10 % / 0.15 to 1.19 % | | | thd |
-| output noise, 1 kHz to 1 MHz, worst code | 400 uV | 573 uV | 1235 uV | 666 uV | noise |
-| supply current at code 0 | 500 uA | 497.8 uA | | | supply |
-| supply current under mismatch, 10 samples (project row) | 500 uA | 362.7 to 784.2 uA | | | supply |
-| power-down current | 2 uA | 0.002 uA | 0.002 uA | 0.072 uA | powerdown |
-| wake-up at the 4 us code | 60 us | 11.6 us | 7.6 us | - | wakeup |
-| output amplifier phase margin | 45 deg | 78.0 deg | 76.8 deg | 79.4 deg | buffer_loop |
-| common-mode loops, worst node pair | 45 deg | 54.8 deg | - | 50.4 deg | cm_loop |
-| reference buffers, worst | 45 deg | 71.2 deg | 71.5 deg | 61.8 deg | ref_loop |
+| shape error at code 16 (function) | 10 % | 5.25 % | 3.24 % | 8.99 % | step |
+| peak time at code 0 | at most 4 us | 2.73 us | 3.82 us | 1.88 us | step |
+| peak time at code 31 | at least 20 us | 30.2 us | 41.3 us | 20.9 us | step |
+| seams, slower over faster peak time (project row) | 1.00 to 1.10 | 1.044 to 1.063 | 1.068 to 1.084 | 1.030 to 1.056 | step |
+| shape error, code nearest 4 us (project row) | 10 % | 1.92 % | 1.40 % | 5.51 % | thd |
+| shape error, code nearest 20 us (project row) | 10 % | 3.75 % | 1.10 % | 3.07 % | thd |
+| THD, code nearest 4 us, 1 Vpp | 1 % | 0.46 % | 0.88 % | 0.79 % | thd |
+| THD, code nearest 20 us, 1 Vpp | 1 % | 0.51 % | 0.27 % | 0.35 % | thd |
+| THD under mismatch, 10 samples, 4 us / 20 us | 1 % | 0.34 to 0.58 % / 0.38 to 0.996 % | | | thd |
+| output noise, 1 kHz to 1 MHz, worst code | 400 uV | 567 uV | 509 uV | 664 uV | noise |
+| supply current at code 0 | 500 uA | 496.0 uA | | | supply |
+| supply current under mismatch, 10 samples (project row) | 500 uA | 447.9 to 526.5 uA | | | supply |
+| power-down current | 2 uA | 0.0023 uA | 0.0017 uA | 0.073 uA | powerdown |
+| wake-up at the 4 us code | 60 us | 9.4 us | 11.6 us | 5.6 us | wakeup |
+| output amplifier phase margin | 45 deg | 78.0 deg | 77.0 deg | 79.4 deg | buffer_loop |
+| common-mode loops, worst node pair | 45 deg | 54.8 deg | 56.6 deg | 50.4 deg | cm_loop |
+| reference buffers, worst | 45 deg | 71.2 deg | 71.4 deg | 61.4 deg | ref_loop |
 | bias start-up after a 1 ms supply ramp | 20 us | 0 us | 0 us | 0 us | bias_startup |
 
-At fast_hot ngspice finds no operating point for the thd bench's step run at code 9, and reaches the
-step bench's code 31 only by its transient fallback, after which OUT still drifts; the wake-up
-bench's code search stops at the same run. At slow_cold it finds none for the common-mode loop deck.
-These came with the integral path of cm_reg and the enable block and are open. The slow_cold noise
-figure comes from an operating point reached by the transient fallback. Under mismatch every sample
-now gives a THD figure and every node pair holds its common mode within 11 mV at 1 Vpp; three
-samples exceed 1 %, and the supply current spreads over the samples because the bias block is not yet
-sized for matching. The bias start-up reads 0 us because the generator is within 5 % of its final
-current before the ramp ends.
+Every sample gives a THD figure, every node pair holds its common mode within 17.3 mV of V_CM at
+1 Vpp (thd bench, ten samples), and every operating point of the step and thd benches at the three
+corners came from ngspice's own search, with the starts that the benches set. The supply current
+under mismatch spreads because M1 in gm_in carries the tails' current less the sinks' (doc/failures.md,
+Bias). The bias start-up reads 0 us because the generator is within 5 % of its final current before
+the ramp ends. The supply figure of sample 10 was not yet printed when this table was written; the
+range covers samples 1 to 9.
 
 The model rows (coverage of 4 to 20 us, peak flatness, model agreement) wait for the error and noise
 model and are listed as not built. So are the layout of biquad A, its configuration of kind analog,

@@ -95,176 +95,174 @@ common mode of the amplifier ahead, which drives the inputs.
 
 ## Results
 
-The run below is `make crossings CROSSINGS_JOBS=2` on the schematic of commit b1bf31f, which has
-neither the wire loads, the integral path of cm_reg nor the enable block of the present circuit.
-It was not run again on the present circuit, so its figures stand for the earlier netlists only. It took 51 minutes with two
-ngspice runs at a time, on a machine that other simulations shared, and 102 CPU minutes in all,
-which is about 35 minutes at three runs at a time. An earlier run of the same netlists gave the same
-figures. Of 62 runs, 58 meet every limit. The four others fail at the two hot crossings at 2.7 V
-(see Failures).
+The run below is `make crossings CROSSINGS_JOBS=2` on the schematic of commit eade276, the matched
+bias block with the operating-point starts, on a machine that the sign-off run and other
+simulations shared. It is the second run of the target; the first, on commit b1bf31f (before the
+wire loads, the integral path of cm_reg, the enable block and the bias matching), is in the
+history of this file.
 
-The input common mode moves nothing measurably. Between 0.75 and 1.05 V the peak times agree to the
-last digit shown, the peaks within 0.1 mV, and THD within 0.001 % at both corners. Neither does the
-VCM pin load: at fast_hot 10 uA out of or into the pin moves V_CM by -0.14 and +0.10 mV. At
-slow_cold the unloaded run's operating point came from ngspice's transient fallback, which leaves
-V_CM's 600 us hold filter about 2 mV short of its level, so the shifts printed there (+2.15 and
-+2.32 mV) compare two different starts. The two loaded runs, both from a DC operating point, are
-0.2 mV apart. V_CM itself spreads much more with the corner than with the load, from 0.826 V
-(ff, wcs, 125 C) to 1.015 V (ss, bcs, 125 C, 2.7 V), which is inside the input range but leaves
-35 mV to its top.
+What changed against the first run:
+- At ff, 125 C and 2.7 V with bcs passives the whole macro now has an operating point, and every
+  block and both codes meet their limits (code 31 at 20.89 us).
+- At ss, 125 C and 2.7 V with bcs passives code 31 still peaks at 18.52 us, under the 20 us of
+  tpk_long, and code 0's shape error is now 14.0 % (R17, open).
+- Two runs give no figure because their operating points came from ngspice's transient fallback
+  and OUT still moved before the step: code 31 at ss, -40 C, 2.7 V with bcs passives (5.59 mV),
+  and the 4 us THD run with inputs at 0.75 V at fast_hot (2.53 mV; the same run with inputs at
+  1.05 V gives 0.786 %).
+- Two runs are recorded with a missing log (code 0 of level_shift_cross and of cm_high_slow_cold):
+  the runner's progress lines report both as done, and the cause was not looked into.
+- The input common mode and the VCM load move nothing measurably, as in the first run.
 
-To renew the figures, run the target and put `build/crossings/table.md` in place of everything
-from the commit line to the total below.
+Ran on commit eade276.
 
-Ran on commit b1bf31f.
-
-#### slow_cold
+### slow_cold
 
 ss, resistors and capacitors wcs, -40 C, VDDA 2.7 V, VDDD 1.08 V.
 
 | run | figures | limits | result |
 |---|---|---|---|
-| bias startup | start-up after the supply ramp 0.00 us, after power-down release 9.13 us | start-up after the supply ramp at most 20 us (bias_startup) | pass |
-| ref loop | phase margin 71.5 deg | phase margin at least 45 deg (ref_stability) | pass |
-| cm loop | phase margin 72.6 deg | phase margin at least 45 deg (cm_stability) | pass |
-| buffer loop | phase margin 77.2 deg | phase margin at least 45 deg (buffer_stability) | pass |
-| level shift | rails reached, rising 1, rails reached, falling 1, out rises in 78.39 ns, out falls in 8.13 ns, static current, high 3.51 nA, static current, low 3.73 nA | rails reached, rising at least 1 (switches); rails reached, falling at least 1 (switches) | pass |
-| step code0 | peak time 3.738 us, shape error 1.30 %, peak 45.67 mV, V_CM 0.9065 V, operating point from the transient fallback | peak time at most 4 us (tpk_short); shape error at most 10 % (shape) | pass |
-| step code31 | peak time 40.435 us, shape error 1.62 %, peak 46.13 mV, V_CM 0.9087 V | peak time at least 20 us (tpk_long); shape error at most 10 % (shape) | pass |
+| bias startup | start-up after the supply ramp 0.00 us, after power-down release 6.46 us | start-up after the supply ramp at most 20 us (bias_startup) | pass |
+| ref loop | phase margin 71.4 deg | phase margin at least 45 deg (ref_stability) | pass |
+| cm loop | phase margin 56.6 deg | phase margin at least 45 deg (cm_stability) | pass |
+| buffer loop | phase margin 77.0 deg | phase margin at least 45 deg (buffer_stability) | pass |
+| level shift | rails reached, rising 1, rails reached, falling 1, out rises in 78.96 ns, out falls in 8.24 ns, static current, high 3.51 nA, static current, low 3.73 nA | rails reached, rising at least 1 (switches); rails reached, falling at least 1 (switches) | pass |
+| step code0 | peak time 3.823 us, shape error 0.98 %, peak 45.73 mV, V_CM 0.9086 V | peak time at most 4 us (tpk_short); shape error at most 10 % (shape) | pass |
+| step code31 | peak time 41.254 us, shape error 1.65 %, peak 46.13 mV, V_CM 0.9086 V | peak time at least 20 us (tpk_long); shape error at most 10 % (shape) | pass |
 
-#### fast_hot_low_supply
+### fast_hot_low_supply
 
 ff, resistors and capacitors bcs, 125 C, VDDA 2.7 V, VDDD 1.32 V.
 
 | run | figures | limits | result |
 |---|---|---|---|
-| bias startup | start-up after the supply ramp 0.00 us, after power-down release 3.79 us | start-up after the supply ramp at most 20 us (bias_startup) | pass |
-| ref loop | phase margin 62.1 deg | phase margin at least 45 deg (ref_stability) | pass |
-| cm loop | phase margin 71.4 deg | phase margin at least 45 deg (cm_stability) | pass |
-| buffer loop | phase margin 79.2 deg | phase margin at least 45 deg (buffer_stability) | pass |
-| level shift | rails reached, rising 1, rails reached, falling 1, out rises in 109.24 ns, out falls in 2.92 ns, static current, high 4.15 nA, static current, low 4.24 nA | rails reached, rising at least 1 (switches); rails reached, falling at least 1 (switches) | pass |
-| step code0 | SimulationError: ngspice exited with status 1, see build/crossings/fast_hot_low_supply/step_code0/run.log | peak time at most 4 us (tpk_short); shape error at most 10 % (shape) | fail: SimulationError: ngspice exited with status 1, see build/crossings/fast_hot_low_supply/step_code0/run.log |
-| step code31 | MeasurementError: build/crossings/fast_hot_low_supply/step_code31/step.txt: OUT moves by 2.10 mV before the step | peak time at least 20 us (tpk_long); shape error at most 10 % (shape) | fail: MeasurementError: build/crossings/fast_hot_low_supply/step_code31/step.txt: OUT moves by 2.10 mV before the step |
+| bias startup | start-up after the supply ramp 0.00 us, after power-down release 2.35 us | start-up after the supply ramp at most 20 us (bias_startup) | pass |
+| ref loop | phase margin 61.6 deg | phase margin at least 45 deg (ref_stability) | pass |
+| cm loop | phase margin 50.2 deg | phase margin at least 45 deg (cm_stability) | pass |
+| buffer loop | phase margin 78.8 deg | phase margin at least 45 deg (buffer_stability) | pass |
+| level shift | rails reached, rising 1, rails reached, falling 1, out rises in 110.05 ns, out falls in 2.98 ns, static current, high 4.15 nA, static current, low 4.24 nA | rails reached, rising at least 1 (switches); rails reached, falling at least 1 (switches) | pass |
+| step code0 | peak time 1.880 us, shape error 8.86 %, peak 48.78 mV, V_CM 0.8902 V | peak time at most 4 us (tpk_short); shape error at most 10 % (shape) | pass |
+| step code31 | peak time 20.891 us, shape error 2.66 %, peak 46.42 mV, V_CM 0.8902 V | peak time at least 20 us (tpk_long); shape error at most 10 % (shape) | pass |
 
-#### slow_hot_low_supply
+### slow_hot_low_supply
 
 ss, resistors and capacitors bcs, 125 C, VDDA 2.7 V, VDDD 1.08 V.
 
 | run | figures | limits | result |
 |---|---|---|---|
-| bias startup | start-up after the supply ramp 0.00 us, after power-down release 3.81 us | start-up after the supply ramp at most 20 us (bias_startup) | pass |
-| ref loop | phase margin 65.3 deg | phase margin at least 45 deg (ref_stability) | pass |
-| cm loop | phase margin 74.9 deg | phase margin at least 45 deg (cm_stability) | pass |
-| buffer loop | phase margin 78.8 deg | phase margin at least 45 deg (buffer_stability) | pass |
-| level shift | rails reached, rising 1, rails reached, falling 1, out rises in 130.31 ns, out falls in 8.64 ns, static current, high 3.55 nA, static current, low 3.75 nA | rails reached, rising at least 1 (switches); rails reached, falling at least 1 (switches) | pass |
-| step code0 | peak time 1.690 us, shape error 12.65 %, peak 50.11 mV, V_CM 1.0147 V | peak time at most 4 us (tpk_short); shape error at most 10 % (shape) | fail: misses shape error at most 10 % (shape) |
-| step code31 | peak time 18.534 us, shape error 3.17 %, peak 46.60 mV, V_CM 1.0147 V | peak time at least 20 us (tpk_long); shape error at most 10 % (shape) | fail: misses peak time at least 20 us (tpk_long) |
+| bias startup | start-up after the supply ramp 0.00 us, after power-down release 1.82 us | start-up after the supply ramp at most 20 us (bias_startup) | pass |
+| ref loop | phase margin 64.5 deg | phase margin at least 45 deg (ref_stability) | pass |
+| cm loop | phase margin 51.4 deg | phase margin at least 45 deg (cm_stability) | pass |
+| buffer loop | phase margin 78.5 deg | phase margin at least 45 deg (buffer_stability) | pass |
+| level shift | rails reached, rising 1, rails reached, falling 1, out rises in 131.30 ns, out falls in 8.80 ns, static current, high 3.55 nA, static current, low 3.75 nA | rails reached, rising at least 1 (switches); rails reached, falling at least 1 (switches) | pass |
+| step code0 | peak time 1.691 us, shape error 14.01 %, peak 50.50 mV, V_CM 1.0070 V | peak time at most 4 us (tpk_short); shape error at most 10 % (shape) | fail: misses shape error at most 10 % (shape) |
+| step code31 | peak time 18.524 us, shape error 3.44 %, peak 46.61 mV, V_CM 1.0070 V | peak time at least 20 us (tpk_long); shape error at most 10 % (shape) | fail: misses peak time at least 20 us (tpk_long) |
 
-#### slow_fast_passives
+### slow_fast_passives
 
 ss, resistors and capacitors bcs, -40 C, VDDA 2.7 V, VDDD 1.08 V.
 
 | run | figures | limits | result |
 |---|---|---|---|
-| bias startup | start-up after the supply ramp 0.00 us, after power-down release 5.72 us | start-up after the supply ramp at most 20 us (bias_startup) | pass |
+| bias startup | start-up after the supply ramp 0.00 us, after power-down release 3.50 us | start-up after the supply ramp at most 20 us (bias_startup) | pass |
 | ref loop | phase margin 70.3 deg | phase margin at least 45 deg (ref_stability) | pass |
-| cm loop | phase margin 69.8 deg | phase margin at least 45 deg (cm_stability) | pass |
-| buffer loop | phase margin 70.2 deg | phase margin at least 45 deg (buffer_stability) | pass |
-| level shift | rails reached, rising 1, rails reached, falling 1, out rises in 78.39 ns, out falls in 8.13 ns, static current, high 3.51 nA, static current, low 3.73 nA | rails reached, rising at least 1 (switches); rails reached, falling at least 1 (switches) | pass |
-| step code0 | peak time 2.229 us, shape error 4.00 %, peak 47.14 mV, V_CM 0.9576 V | peak time at most 4 us (tpk_short); shape error at most 10 % (shape) | pass |
-| step code31 | peak time 25.333 us, shape error 1.92 %, peak 45.92 mV, V_CM 0.9576 V | peak time at least 20 us (tpk_long); shape error at most 10 % (shape) | pass |
+| cm loop | phase margin 51.2 deg | phase margin at least 45 deg (cm_stability) | pass |
+| buffer loop | phase margin 69.9 deg | phase margin at least 45 deg (buffer_stability) | pass |
+| level shift | rails reached, rising 1, rails reached, falling 1, out rises in 78.96 ns, out falls in 8.24 ns, static current, high 3.51 nA, static current, low 3.73 nA | rails reached, rising at least 1 (switches); rails reached, falling at least 1 (switches) | pass |
+| step code0 | peak time 2.240 us, shape error 5.30 %, peak 47.14 mV, V_CM 1.0012 V, operating point from the transient fallback | peak time at most 4 us (tpk_short); shape error at most 10 % (shape) | pass |
+| step code31 | MeasurementError: build/crossings/slow_fast_passives/step_code31/step.txt: OUT moves by 5.59 mV before the step | peak time at least 20 us (tpk_long); shape error at most 10 % (shape) | fail: MeasurementError: build/crossings/slow_fast_passives/step_code31/step.txt: OUT moves by 5.59 mV before the step |
 
-#### fast_slow_passives
+### fast_slow_passives
 
 ff, resistors and capacitors wcs, 125 C, VDDA 3.6 V, VDDD 1.32 V.
 
 | run | figures | limits | result |
 |---|---|---|---|
-| bias startup | start-up after the supply ramp 0.00 us, after power-down release 6.69 us | start-up after the supply ramp at most 20 us (bias_startup) | pass |
+| bias startup | start-up after the supply ramp 0.00 us, after power-down release 4.12 us | start-up after the supply ramp at most 20 us (bias_startup) | pass |
 | ref loop | phase margin 71.1 deg | phase margin at least 45 deg (ref_stability) | pass |
-| cm loop | phase margin 74.2 deg | phase margin at least 45 deg (cm_stability) | pass |
-| buffer loop | phase margin 86.5 deg | phase margin at least 45 deg (buffer_stability) | pass |
-| level shift | rails reached, rising 1, rails reached, falling 1, out rises in 81.74 ns, out falls in 3.45 ns, static current, high 5.26 nA, static current, low 5.35 nA | rails reached, rising at least 1 (switches); rails reached, falling at least 1 (switches) | pass |
-| step code0 | peak time 3.169 us, shape error 1.20 %, peak 45.99 mV, V_CM 0.8260 V | peak time at most 4 us (tpk_short); shape error at most 10 % (shape) | pass |
-| step code31 | peak time 34.730 us, shape error 1.82 %, peak 46.19 mV, V_CM 0.8260 V | peak time at least 20 us (tpk_long); shape error at most 10 % (shape) | pass |
+| cm loop | phase margin 56.4 deg | phase margin at least 45 deg (cm_stability) | pass |
+| buffer loop | phase margin 86.3 deg | phase margin at least 45 deg (buffer_stability) | pass |
+| level shift | rails reached, rising 1, rails reached, falling 1, out rises in 82.35 ns, out falls in 3.52 ns, static current, high 5.26 nA, static current, low 5.35 nA | rails reached, rising at least 1 (switches); rails reached, falling at least 1 (switches) | pass |
+| step code0 | peak time 3.142 us, shape error 1.44 %, peak 46.14 mV, V_CM 0.8243 V | peak time at most 4 us (tpk_short); shape error at most 10 % (shape) | pass |
+| step code31 | peak time 34.452 us, shape error 1.76 %, peak 46.22 mV, V_CM 0.8243 V | peak time at least 20 us (tpk_long); shape error at most 10 % (shape) | pass |
 
-#### level_shift_cross
+### level_shift_cross
 
 ss, resistors and capacitors wcs, -40 C, VDDA 3.6 V, VDDD 1.08 V.
 
 | run | figures | limits | result |
 |---|---|---|---|
-| level shift | rails reached, rising 1, rails reached, falling 1, out rises in 59.33 ns, out falls in 9.53 ns, static current, high 4.5 nA, static current, low 4.72 nA | rails reached, rising at least 1 (switches); rails reached, falling at least 1 (switches) | pass |
-| step code0 | peak time 3.758 us, shape error 1.34 %, peak 45.60 mV, V_CM 0.9169 V, operating point from the transient fallback | peak time at most 4 us (tpk_short); shape error at most 10 % (shape) | pass |
-| step code31 | peak time 40.623 us, shape error 1.30 %, peak 45.85 mV, V_CM 0.9167 V, operating point from the transient fallback | peak time at least 20 us (tpk_long); shape error at most 10 % (shape) | pass |
+| level shift | rails reached, rising 1, rails reached, falling 1, out rises in 59.74 ns, out falls in 9.66 ns, static current, high 4.5 nA, static current, low 4.72 nA | rails reached, rising at least 1 (switches); rails reached, falling at least 1 (switches) | pass |
+| step code0 | FileNotFoundError: [Errno 2] No such file or directory: 'build/crossings/level_shift_cross/step_code0/run.log' | peak time at most 4 us (tpk_short); shape error at most 10 % (shape) | fail: FileNotFoundError: [Errno 2] No such file or directory: 'build/crossings/level_shift_cross/step_code0/run.log' |
+| step code31 | peak time 41.469 us, shape error 1.70 %, peak 46.11 mV, V_CM 0.9110 V | peak time at least 20 us (tpk_long); shape error at most 10 % (shape) | pass |
 
-#### cm_high_slow_cold
-
-ss, resistors and capacitors wcs, -40 C, VDDA 2.7 V, VDDD 1.08 V.
-
-| run | figures | limits | result |
-|---|---|---|---|
-| step code0 (inputs at 1.05 V) | peak time 3.738 us, shape error 1.30 %, peak 45.62 mV, V_CM 0.9065 V, operating point from the transient fallback | peak time at most 4 us (tpk_short); shape error at most 10 % (shape) | pass |
-| step code31 (inputs at 1.05 V) | peak time 40.435 us, shape error 1.62 %, peak 46.08 mV, V_CM 0.9087 V | peak time at least 20 us (tpk_long); shape error at most 10 % (shape) | pass |
-| thd 4us (inputs at 1.05 V) | code 1, peak time 4.050 us, tone 97.10 kHz, THD 0.869 % | THD at most 1 % (thd_4us) | pass |
-| thd 20us (inputs at 1.05 V) | code 22, peak time 20.275 us, tone 19.40 kHz, THD 0.262 % | THD at most 1 % (thd_20us) | pass |
-
-#### cm_low_fast_hot
-
-ff, resistors and capacitors bcs, 125 C, VDDA 3.6 V, VDDD 1.32 V.
-
-| run | figures | limits | result |
-|---|---|---|---|
-| step code0 (inputs at 0.75 V) | peak time 1.908 us, shape error 7.03 %, peak 48.25 mV, V_CM 0.8989 V | peak time at most 4 us (tpk_short); shape error at most 10 % (shape) | pass |
-| step code31 (inputs at 0.75 V) | peak time 21.172 us, shape error 2.25 %, peak 46.38 mV, V_CM 0.8989 V | peak time at least 20 us (tpk_long); shape error at most 10 % (shape) | pass |
-| thd 4us (inputs at 0.75 V) | code 9, peak time 3.892 us, tone 101.05 kHz, THD 0.943 % | THD at most 1 % (thd_4us) | pass |
-| thd 20us (inputs at 0.75 V) | code 30, peak time 19.715 us, tone 19.95 kHz, THD 0.351 % | THD at most 1 % (thd_20us) | pass |
-
-#### cm_high_fast_hot
-
-ff, resistors and capacitors bcs, 125 C, VDDA 3.6 V, VDDD 1.32 V.
-
-| run | figures | limits | result |
-|---|---|---|---|
-| step code0 (inputs at 1.05 V) | peak time 1.908 us, shape error 7.03 %, peak 48.22 mV, V_CM 0.8989 V | peak time at most 4 us (tpk_short); shape error at most 10 % (shape) | pass |
-| step code31 (inputs at 1.05 V) | peak time 21.172 us, shape error 2.25 %, peak 46.36 mV, V_CM 0.8989 V | peak time at least 20 us (tpk_long); shape error at most 10 % (shape) | pass |
-| thd 4us (inputs at 1.05 V) | code 9, peak time 3.892 us, tone 101.05 kHz, THD 0.944 % | THD at most 1 % (thd_4us) | pass |
-| thd 20us (inputs at 1.05 V) | code 30, peak time 19.715 us, tone 19.95 kHz, THD 0.351 % | THD at most 1 % (thd_20us) | pass |
-
-#### cm_low_slow_cold
+### cm_high_slow_cold
 
 ss, resistors and capacitors wcs, -40 C, VDDA 2.7 V, VDDD 1.08 V.
 
 | run | figures | limits | result |
 |---|---|---|---|
-| step code0 (inputs at 0.75 V) | peak time 3.738 us, shape error 1.30 %, peak 45.71 mV, V_CM 0.9065 V, operating point from the transient fallback | peak time at most 4 us (tpk_short); shape error at most 10 % (shape) | pass |
-| step code31 (inputs at 0.75 V) | peak time 40.435 us, shape error 1.62 %, peak 46.17 mV, V_CM 0.9087 V | peak time at least 20 us (tpk_long); shape error at most 10 % (shape) | pass |
-| thd 4us (inputs at 0.75 V) | code 1, peak time 4.050 us, tone 97.10 kHz, THD 0.869 % | THD at most 1 % (thd_4us) | pass |
-| thd 20us (inputs at 0.75 V) | code 22, peak time 20.275 us, tone 19.40 kHz, THD 0.262 % | THD at most 1 % (thd_20us) | pass |
+| step code0 (inputs at 1.05 V) | FileNotFoundError: [Errno 2] No such file or directory: 'build/crossings/cm_high_slow_cold/step_code0/run.log' | peak time at most 4 us (tpk_short); shape error at most 10 % (shape) | fail: FileNotFoundError: [Errno 2] No such file or directory: 'build/crossings/cm_high_slow_cold/step_code0/run.log' |
+| step code31 (inputs at 1.05 V) | peak time 41.254 us, shape error 1.65 %, peak 46.09 mV, V_CM 0.9086 V | peak time at least 20 us (tpk_long); shape error at most 10 % (shape) | pass |
+| thd 4us (inputs at 1.05 V) | code 0, peak time 3.957 us, tone 99.38 kHz, THD 0.867 % | THD at most 1 % (thd_4us) | pass |
+| thd 20us (inputs at 1.05 V) | code 21, peak time 19.663 us, tone 20.00 kHz, THD 0.288 % | THD at most 1 % (thd_20us) | pass |
 
-#### vcm_load_slow_cold
-
-ss, resistors and capacitors wcs, -40 C, VDDA 2.7 V, VDDD 1.08 V.
-
-| run | figures | limits | result |
-|---|---|---|---|
-| ref loop | phase margin 71.5 deg | phase margin at least 45 deg (ref_stability) | pass |
-| step code0 | peak time 3.738 us, shape error 1.30 %, peak 45.67 mV, V_CM 0.9065 V, operating point from the transient fallback | peak time at most 4 us (tpk_short); shape error at most 10 % (shape); V_CM 0.75 to 1.05 V (input common-mode range) | pass |
-| step code0 vcm out (10 uA out of VCM) | peak time 3.733 us, shape error 1.30 %, peak 45.70 mV, V_CM 0.9086 V, V_CM shift +2.15 mV | peak time at most 4 us (tpk_short); shape error at most 10 % (shape); V_CM 0.75 to 1.05 V (input common-mode range) | pass |
-| step code0 vcm in (10 uA into VCM) | peak time 3.738 us, shape error 1.26 %, peak 45.65 mV, V_CM 0.9088 V, V_CM shift +2.32 mV | peak time at most 4 us (tpk_short); shape error at most 10 % (shape); V_CM 0.75 to 1.05 V (input common-mode range) | pass |
-
-#### vcm_load_fast_hot
+### cm_low_fast_hot
 
 ff, resistors and capacitors bcs, 125 C, VDDA 3.6 V, VDDD 1.32 V.
 
 | run | figures | limits | result |
 |---|---|---|---|
-| ref loop | phase margin 61.8 deg | phase margin at least 45 deg (ref_stability) | pass |
-| step code0 | peak time 1.908 us, shape error 7.03 %, peak 48.24 mV, V_CM 0.8989 V | peak time at most 4 us (tpk_short); shape error at most 10 % (shape); V_CM 0.75 to 1.05 V (input common-mode range) | pass |
-| step code0 vcm out (10 uA out of VCM) | peak time 1.907 us, shape error 7.07 %, peak 48.28 mV, V_CM 0.8988 V, V_CM shift -0.14 mV | peak time at most 4 us (tpk_short); shape error at most 10 % (shape); V_CM 0.75 to 1.05 V (input common-mode range) | pass |
-| step code0 vcm in (10 uA into VCM) | peak time 1.909 us, shape error 7.01 %, peak 48.21 mV, V_CM 0.8990 V, V_CM shift +0.10 mV | peak time at most 4 us (tpk_short); shape error at most 10 % (shape); V_CM 0.75 to 1.05 V (input common-mode range) | pass |
+| step code0 (inputs at 0.75 V) | peak time 1.880 us, shape error 8.57 %, peak 48.71 mV, V_CM 0.8924 V | peak time at most 4 us (tpk_short); shape error at most 10 % (shape) | pass |
+| step code31 (inputs at 0.75 V) | peak time 20.891 us, shape error 2.59 %, peak 46.40 mV, V_CM 0.8924 V | peak time at least 20 us (tpk_long); shape error at most 10 % (shape) | pass |
+| thd 4us (inputs at 0.75 V) | MeasurementError: build/crossings/cm_low_fast_hot/thd_4us/peak_code10/step.txt: OUT moves by 2.53 mV before the step | THD at most 1 % (thd_4us) | fail: MeasurementError: build/crossings/cm_low_fast_hot/thd_4us/peak_code10/step.txt: OUT moves by 2.53 mV before the step |
+| thd 20us (inputs at 0.75 V) | code 30, peak time 19.718 us, tone 19.94 kHz, THD 0.353 % | THD at most 1 % (thd_20us) | pass |
 
-Total simulation time 102.0 CPU minutes.
+### cm_high_fast_hot
+
+ff, resistors and capacitors bcs, 125 C, VDDA 3.6 V, VDDD 1.32 V.
+
+| run | figures | limits | result |
+|---|---|---|---|
+| step code0 (inputs at 1.05 V) | peak time 1.880 us, shape error 8.57 %, peak 48.68 mV, V_CM 0.8924 V | peak time at most 4 us (tpk_short); shape error at most 10 % (shape) | pass |
+| step code31 (inputs at 1.05 V) | peak time 20.891 us, shape error 2.59 %, peak 46.38 mV, V_CM 0.8924 V | peak time at least 20 us (tpk_long); shape error at most 10 % (shape) | pass |
+| thd 4us (inputs at 1.05 V) | code 9, peak time 3.899 us, tone 100.87 kHz, THD 0.947 % | THD at most 1 % (thd_4us) | pass |
+| thd 20us (inputs at 1.05 V) | code 30, peak time 19.444 us, tone 20.23 kHz, THD 0.351 % | THD at most 1 % (thd_20us) | pass |
+
+### cm_low_slow_cold
+
+ss, resistors and capacitors wcs, -40 C, VDDA 2.7 V, VDDD 1.08 V.
+
+| run | figures | limits | result |
+|---|---|---|---|
+| step code0 (inputs at 0.75 V) | peak time 3.823 us, shape error 0.98 %, peak 45.77 mV, V_CM 0.9086 V | peak time at most 4 us (tpk_short); shape error at most 10 % (shape) | pass |
+| step code31 (inputs at 0.75 V) | peak time 41.254 us, shape error 1.65 %, peak 46.17 mV, V_CM 0.9086 V | peak time at least 20 us (tpk_long); shape error at most 10 % (shape) | pass |
+| thd 4us (inputs at 0.75 V) | code 1, peak time 4.140 us, tone 95.00 kHz, THD 0.877 % | THD at most 1 % (thd_4us) | pass |
+| thd 20us (inputs at 0.75 V) | code 22, peak time 20.697 us, tone 19.00 kHz, THD 0.270 % | THD at most 1 % (thd_20us) | pass |
+
+### vcm_load_slow_cold
+
+ss, resistors and capacitors wcs, -40 C, VDDA 2.7 V, VDDD 1.08 V.
+
+| run | figures | limits | result |
+|---|---|---|---|
+| ref loop | phase margin 71.4 deg | phase margin at least 45 deg (ref_stability) | pass |
+| step code0 | peak time 3.823 us, shape error 0.98 %, peak 45.73 mV, V_CM 0.9086 V | peak time at most 4 us (tpk_short); shape error at most 10 % (shape); V_CM 0.75 to 1.05 V (input common-mode range) | pass |
+| step code0 vcm out (10 uA out of VCM) | peak time 3.818 us, shape error 1.02 %, peak 45.77 mV, V_CM 0.9085 V, V_CM shift -0.11 mV | peak time at most 4 us (tpk_short); shape error at most 10 % (shape); V_CM 0.75 to 1.05 V (input common-mode range) | pass |
+| step code0 vcm in (10 uA into VCM) | peak time 3.824 us, shape error 0.97 %, peak 45.72 mV, V_CM 0.9087 V, V_CM shift +0.06 mV | peak time at most 4 us (tpk_short); shape error at most 10 % (shape); V_CM 0.75 to 1.05 V (input common-mode range) | pass |
+
+### vcm_load_fast_hot
+
+ff, resistors and capacitors bcs, 125 C, VDDA 3.6 V, VDDD 1.32 V.
+
+| run | figures | limits | result |
+|---|---|---|---|
+| ref loop | phase margin 61.4 deg | phase margin at least 45 deg (ref_stability) | pass |
+| step code0 | peak time 1.880 us, shape error 8.57 %, peak 48.70 mV, V_CM 0.8924 V | peak time at most 4 us (tpk_short); shape error at most 10 % (shape); V_CM 0.75 to 1.05 V (input common-mode range) | pass |
+| step code0 vcm out (10 uA out of VCM) | peak time 1.879 us, shape error 8.61 %, peak 48.75 mV, V_CM 0.8923 V, V_CM shift -0.15 mV | peak time at most 4 us (tpk_short); shape error at most 10 % (shape); V_CM 0.75 to 1.05 V (input common-mode range) | pass |
+| step code0 vcm in (10 uA into VCM) | peak time 1.881 us, shape error 8.55 %, peak 48.67 mV, V_CM 0.8925 V, V_CM shift +0.10 mV | peak time at most 4 us (tpk_short); shape error at most 10 % (shape); V_CM 0.75 to 1.05 V (input common-mode range) | pass |
+
+Total simulation time 176.2 CPU minutes.
 
 ## Failures
 
