@@ -198,16 +198,19 @@ Findings of the review of the first whole circuit
        block alone) sigma(I)/I is 1.9 % for the generator, 3.0 % on vbp, 2.9 % on vbn, 2.6 % on
        vbpt and 3.1 % on vbns (7.8 and 8.1 to 10.7 % before), about the 3 % asked. supply_mismatch
        stays open: M1 in gm_in carries the tails' current less the sinks' and spreads 7.9 %, five
-       times the difference of its two lines. Two variants in which one line fed the other brought
-       M1 to 2.6 % but lost the operating point in most samples; doc/failures.md has the three
-       attempts and the supply figures.
+       times the difference of its two lines. Three variants in which one line fed the other brought
+       M1 to 2.6 to 2.8 % but left ngspice's operating-point search to its transient fallback, and
+       a unit current low enough for the row (R_B at 195 um) put the step at code 16 10.43 % off
+       its shape at fast_hot; doc/failures.md has the attempts and their figures.
      - supply bench, row supply_mismatch; tb/blocks/bias_spread.sp
    * - R16
      - No schematic carried wire loads.
      - medium
      - Every net has a grounded capacitor for its estimated route, 0.085 fF/um from the kit's Magic
        extraction rules, 3.5 pF over the filter. At typical the shape at code 16 moved from 4.90 to
-       5.20 % and code 0's peak time from 2.727 to 2.737 us (step bench).
+       5.20 % and code 0's peak time from 2.727 to 2.737 us (step bench). The bias block's own nets
+       were left out at first and carry theirs since (82 nets, 0.85 to 12.75 fF); the series nodes
+       inside its stacks share diffusion and carry none.
      - netlists; every bench
    * - R17
      - At ss, 125 C and 2.7 V code 31 peaked at 18.4 us.

@@ -297,4 +297,100 @@ xspan_off_stage1 span_stage1 pdb vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.29p 
 xspan_off_out vspan pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; switch
 xspan_probe vspan span_sense vss rppd w=0.5u l=3.85u b=0 ; loop probe, 2 kohm
 
+* wire loads
+* estimates from the planned route, dropped once the block is drawn
+* 0.085 fF/um, minimum-width metal1 over field with fringe, from the kit's Magic rules (metal2 0.073)
+* the nodes inside a stack of series units share their diffusion and carry none
+* generator
+cw_gen_a_cas gen_a_cas vss 0.85f ; 10 um
+cw_gen_p gen_p vss 12.75f ; 150 um
+cw_gen_nc gen_nc vss 5.1f ; 60 um
+cw_gen_pc gen_pc vss 5.1f ; 60 um
+cw_gen_n gen_n vss 12.75f ; 150 um
+cw_gen_a_foot gen_a_foot vss 0.85f ; 10 um
+cw_gen_b_cas gen_b_cas vss 0.85f ; 10 um
+cw_gen_b_foot gen_b_foot vss 0.85f ; 10 um
+cw_gen_degen gen_degen vss 0.85f ; 10 um
+cw_start start vss 1.7f ; 20 um
+cw_start_feed start_feed vss 0.85f ; 10 um
+* distribution
+cw_dist_p_cas dist_p_cas vss 0.85f ; 10 um
+cw_dist_p_foot dist_p_foot vss 0.85f ; 10 um
+cw_dist_n_cas dist_n_cas vss 0.85f ; 10 um
+cw_dist_n_foot dist_n_foot vss 0.85f ; 10 um
+* span decode
+cw_en1 en1 vss 2.55f ; 30 um
+cw_en1b en1b vss 2.55f ; 30 um
+cw_en2 en2 vss 1.7f ; 20 um
+cw_en2b en2b vss 2.55f ; 30 um
+cw_en3 en3 vss 1.7f ; 20 um
+cw_en3b en3b vss 2.55f ; 30 um
+* switched cascode lines
+cw_vbpc_iso vbpc_iso vss 5.1f ; 60 um
+cw_nc1_cas nc1_cas vss 0.85f ; 10 um
+cw_nc1_feed nc1_feed vss 0.85f ; 10 um
+cw_nc1_gate nc1_gate vss 2.55f ; 30 um
+cw_nc1_foot nc1_foot vss 0.85f ; 10 um
+cw_pc1_cas pc1_cas vss 0.85f ; 10 um
+cw_pc1_gate pc1_gate vss 1.7f ; 20 um
+cw_pc1_foot pc1_foot vss 0.85f ; 10 um
+cw_nc2_cas nc2_cas vss 0.85f ; 10 um
+cw_nc2_feed nc2_feed vss 0.85f ; 10 um
+cw_nc2_gate nc2_gate vss 2.55f ; 30 um
+cw_nc2_foot nc2_foot vss 0.85f ; 10 um
+cw_pc2_cas pc2_cas vss 0.85f ; 10 um
+cw_pc2_gate pc2_gate vss 1.7f ; 20 um
+cw_pc2_foot pc2_foot vss 0.85f ; 10 um
+cw_nc3_cas nc3_cas vss 0.85f ; 10 um
+cw_nc3_feed nc3_feed vss 0.85f ; 10 um
+cw_nc3_gate nc3_gate vss 1.7f ; 20 um
+cw_nc3_foot nc3_foot vss 0.85f ; 10 um
+cw_pc3_cas pc3_cas vss 0.85f ; 10 um
+cw_pc3_gate pc3_gate vss 1.7f ; 20 um
+cw_pc3_foot pc3_foot vss 0.85f ; 10 um
+* tail and sink lines
+cw_pt_src pt_src vss 0.85f ; 10 um
+cw_pt_foot pt_foot vss 0.85f ; 10 um
+cw_ns_cas ns_cas vss 0.85f ; 10 um
+cw_ns_src ns_src vss 0.85f ; 10 um
+* common-mode reference and its filter
+cw_ref_cm_cas ref_cm_cas vss 0.85f ; 10 um
+cw_vcm_ref vcm_ref vss 3.4f ; 40 um
+cw_vcm_diode vcm_diode vss 0.85f ; 10 um
+cw_vcm_quiet vcm_quiet vss 3.4f ; 40 um
+cw_bypass bypass vss 2.55f ; 30 um
+cw_boost_cas boost_cas vss 0.85f ; 10 um
+cw_boost_feed boost_feed vss 0.85f ; 10 um
+cw_boost_ref boost_ref vss 8.5f ; 100 um
+cw_wake2 wake2 vss 2.55f ; 30 um
+cw_boost_diode boost_diode vss 8.5f ; 100 um
+cw_wake_ramp wake_ramp vss 1.7f ; 20 um
+cw_wake1 wake1 vss 1.7f ; 20 um
+* string references
+cw_ref_str_cas ref_str_cas vss 0.85f ; 10 um
+cw_span_ref span_ref vss 2.55f ; 30 um
+cw_base_ref base_ref vss 2.55f ; 30 um
+cw_com_ref com_ref vss 1.7f ; 20 um
+* vcm buffer
+cw_cm_tail_cas cm_tail_cas vss 0.85f ; 10 um
+cw_cm_tail cm_tail vss 1.7f ; 20 um
+cw_cm_mirror cm_mirror vss 1.7f ; 20 um
+cw_cm_sense cm_sense vss 0.85f ; 10 um
+cw_cm_stage1 cm_stage1 vss 2.55f ; 30 um
+cw_cm_out_cas cm_out_cas vss 0.85f ; 10 um
+cw_cm_comp cm_comp vss 0.85f ; 10 um
+* vbase buffer
+cw_base_tail base_tail vss 1.7f ; 20 um
+cw_base_mirror base_mirror vss 1.7f ; 20 um
+cw_base_sense base_sense vss 0.85f ; 10 um
+cw_base_stage1 base_stage1 vss 2.55f ; 30 um
+cw_base_sink_cas base_sink_cas vss 0.85f ; 10 um
+cw_base_comp base_comp vss 0.85f ; 10 um
+* vspan buffer
+cw_span_tail span_tail vss 1.7f ; 20 um
+cw_span_mirror span_mirror vss 1.7f ; 20 um
+cw_span_sense span_sense vss 0.85f ; 10 um
+cw_span_stage1 span_stage1 vss 2.55f ; 30 um
+cw_span_sink_cas span_sink_cas vss 0.85f ; 10 um
+cw_span_comp span_comp vss 0.85f ; 10 um
 .ends bias

@@ -203,28 +203,34 @@ by 2.4 mV at the end of its 90 us record. The timer's capacitor is now 2 pF (1 p
 remainder is not the timer's.
 
 **Supply current spread by m1.** With the lines matched, the supply current at code 0 still spread
-from 469 to 553 uA over the ten samples (supply bench, typical, nominal 496 uA). M1 in gm_in carries
-the tails' current less the sinks', a fifth of the tail current, and the output copies mirror M1, so
-each per cent of difference between the tail line and the sink line moves M1 by five per cent. The
-tails come from vbn and the sinks from vbp. In the stand-in load of tb/blocks/bias_spread.sp M1
-spread 28 % with the first bias block and 7.9 % with the matched one. Two fixes were tried, and
-dropped because ngspice then found no operating point for the whole macro in most mismatch
-samples (and at fast_hot for some codes), where the present lines converged in every sample. Both
-were tried before the level shifters' starts were found (see Operating points lost, below), which
-later mended the search at fast_hot; neither was tried again with them:
+from 447.9 to 526.5 uA over the ten samples at 496.0 uA nominal (signoff sim signoff/touvra.toml
+supply --corner typical --samples 10). M1 in gm_in carries the tails' current less the sinks', a
+fifth of the tail current, and the output copies mirror M1, so each per cent of difference between
+the tail line and the sink line moves M1 by five per cent. The tails come from vbn and the sinks
+from vbp. In the stand-in load of tb/blocks/bias_spread.sp M1 spread 28 % with the first bias block
+and 7.9 % with the matched one. Three variants made one line follow the other. Each was dropped
+because ngspice then reached the whole macro's operating point only by its transient fallback,
+which leaves V_CM's 0.6 ms filter short of its level:
 - the sink line fed by one tail unit of the vbpt line: M1 spread 2.6 %, and the supply current
-  496.5 to 524.7 uA over the ten samples, nominal 500.6 uA (supply bench, typical);
-- the tail line fed by one sink unit of the vbns line, its degeneration trimmed so that the nominal
-  supply sat at 483 uA: M1 spread 2.7 %; the samples reached their operating points only by the
-  transient fallback, and at fast_hot the thd bench's code 0 run then drifted by 1.95 mV before
-  its step, so the bench gave no figure.
-The supply current is also steep in M1: 2 uA for each micrometre of the tail feed's degeneration
-resistor in the second variant (512 uA at 475 um in the supply bench, 502, 489 and 477 uA at 480,
-486 and 492 um in operating-point decks of the same netlist, typical), about 2.5 times M1's
-relative change. The present circuit gives 490.8 uA nominal and 481.3 to 533.4 uA over the ten
-samples (signoff sim signoff/touvra.toml supply --corner typical --samples 10). supply_mismatch
-stays open with that figure; the two variants above and the matching of the lines are its three
-recorded attempts.
+  496.5 to 524.7 uA over the ten samples at 500.6 uA nominal; most samples lost their operating
+  point (tried before the level shifters' starts were found, see Operating points lost, below);
+- the tail line fed by one sink unit of the vbns line, trimmed to 483 uA nominal: M1 spread 2.7 %;
+  at fast_hot the thd bench's code 0 run drifted by 1.95 mV before its step and gave no figure;
+- the first variant again, with the starts, R_B at 191 um and the sink line's resistor at 478 um:
+  M1 spread 2.8 % and the supply current 455.1 to 485.7 uA at 474.3 uA nominal, but every supply
+  run and some step runs took the fallback, and in mismatch sample 1 the thd bench's code 26 run
+  drifted by 1.09 mV before its step. A cascode on the feed mended the search for code 23 at
+  slow_cold but not for code 0 at typical (452.5 to 496.0 uA, every run by the fallback).
+A lower unit current with the present lines meets this row but misses another. With R_B at 191,
+193 and 195 um (185.6 um now) the supply current is 474.0, 466.2 and 458.7 uA nominal and at most
+503.7, 495.7 and 487.9 uA over the ten samples. At 195 um, though, the step at code 16 is 10.43 %
+off its shape at fast_hot (signoff sim signoff/touvra.toml step --corner fast_hot; 8.99 % now,
+at most 10 % for the function row), codes 0 and 8 are at 12.1 and 12.0 %, and the unit of 0.91 uA
+shrinks the span to 0.774 V (0.835 V now, tb/blocks/bias_levels.sp at typical). THD at the
+20 us code in mismatch sample 3 was 1.076 % there (thd bench, typical, samples 1 to 3). 193 um was
+not taken through the step or thd benches.
+supply_mismatch stays open with the present figure. The four trials above and the matching of the
+lines are its five recorded attempts.
 
 ## Output stage
 
