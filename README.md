@@ -93,15 +93,15 @@ the sign-off run had not printed them when this table was written. Every row tha
 | output amplifier phase margin | 45 deg | 78.0 deg | 77.0 deg | 79.4 deg | buffer_loop |
 | common-mode loops, worst node pair | 45 deg | 54.8 deg | 56.6 deg | 50.4 deg | cm_loop |
 | reference buffers, worst | 45 deg | 71.2 deg | 71.4 deg | 61.4 deg | ref_loop |
-| bias start-up after a 1 ms supply ramp | 20 us | 0 us | 0 us | 0 us | bias_startup |
+| bias start-up after a 1 ms supply ramp | 20 us | no figure | 0 us | 0 us | bias_startup |
 
 Every sample gives a THD figure, every node pair holds its common mode within 17.3 mV of V_CM at
 1 Vpp (thd bench, ten samples), and every operating point of the step and thd benches at the three
 corners came from ngspice's own search, with the starts that the benches set. The supply current
 under mismatch spreads because M1 in gm_in carries the tails' current less the sinks' (doc/failures.md,
 Bias). The bias start-up reads 0 us because the generator is within 5 % of its final current before
-the ramp ends. The supply figure of sample 10 was not yet printed when this table was written; the
-range covers samples 1 to 9.
+the ramp ends. The bias start-up bench gives no figure at typical, because ngspice stops at its
+power-down release (doc/failures.md, Bias).
 
 The model rows (coverage of 4 to 20 us, peak flatness, model agreement) wait for the error and noise
 model and are listed as not built. So are the layout of biquad A, its configuration of kind analog,

@@ -232,6 +232,13 @@ not taken through the step or thd benches.
 supply_mismatch stays open with the present figure. The four trials above and the matching of the
 lines are its five recorded attempts.
 
+**Bias start-up bench stopped at typical.** In the sign-off run of the circuit with the bias block's
+wire loads, ngspice stopped with "timestep too small" at node pd at the power-down release of
+tb/bias_startup.sp at typical (1.308 ms), and the row gave no figure there. The circuit without
+those wire loads stops at the same instant (signoff sim signoff/touvra.toml bias_startup). The
+deck keeps a 200 ns maximum step through its 20 ns PD edges, where the wake-up and power-down
+benches hold 4 ns. Open, and listed.
+
 ## Output stage
 
 **Followers at 30 uA each limited THD.** The inverting side of the difference amplifier carries three
