@@ -66,12 +66,10 @@ close damped and the output settles without ringing.
 ## Results
 
 The figures below come from `signoff run signoff/touvra.toml`, run by `.ci/run` in a fresh clone of
-this repository (`CI=true HOME=$(mktemp -d) bash .ci/run`) at commit c271503, which simulates the
+this repository (`CI=true HOME=$(mktemp -d) bash .ci/run`) at commit 2925e19, which simulates the
 schematic of the whole macro, or the blocks named by each bench, at each corner, with the matched
-bias block. Corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C, resistors and
-capacitors wcs) and fast_hot (ff, 3.6 V, 125 C, bcs). The wake-up figures come from one
-`signoff sim signoff/touvra.toml wakeup --corner CORNER` run per corner of the same circuit, because
-the sign-off run had not printed them when this table was written. Every row that is not met is in
+bias block and every block's wire loads. Corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, 2.7 V,
+-40 C, resistors and capacitors wcs) and fast_hot (ff, 3.6 V, 125 C, bcs). Every row that is not met is in
 `signoff/pending` with its figure and reason.
 
 | row | limit | typical | slow_cold | fast_hot | bench |
@@ -89,7 +87,7 @@ the sign-off run had not printed them when this table was written. Every row tha
 | supply current at code 0 | 500 uA | 496.0 uA | | | supply |
 | supply current under mismatch, 10 samples (project row) | 500 uA | 447.9 to 526.5 uA | | | supply |
 | power-down current | 2 uA | 0.0023 uA | 0.0017 uA | 0.073 uA | powerdown |
-| wake-up at the 4 us code | 60 us | 9.4 us | 11.6 us | 5.6 us | wakeup |
+| wake-up at the 4 us code | 60 us | 9.3 us | 11.6 us | 5.6 us | wakeup |
 | output amplifier phase margin | 45 deg | 78.0 deg | 77.0 deg | 79.4 deg | buffer_loop |
 | common-mode loops, worst node pair | 45 deg | 54.8 deg | 56.6 deg | 50.4 deg | cm_loop |
 | reference buffers, worst | 45 deg | 71.2 deg | 71.4 deg | 61.4 deg | ref_loop |
