@@ -5,7 +5,7 @@ RUNS := build/signoff/touvra.sim
 CROSSINGS_JOBS ?= 3
 
 .PHONY: setup tools test step plot signoff lock-check $(addprefix bench-,$(BENCHES)) blocks \
-	noise-groups span-switch crossings
+	noise-groups span-switch crossings starts
 
 setup:
 	python3 -m pip install --quiet -r requirements.txt
@@ -89,9 +89,14 @@ SPAN_DIR := build/span_switch/$(CORNER)
 span-switch:
 	$(call corner_run,tb/review/span_switch.sp,$(SPAN_DIR),,)
 	@grep -q "worst common-mode move" $(SPAN_DIR)/ngspice.log || { echo "no result in $(SPAN_DIR)/ngspice.log"; exit 1; }
-	@grep "release, n\|common mode moves\|worst common-mode move" $(SPAN_DIR)/ngspice.log
+	@grep "release window\|release, n\|worst common-mode excursion\|common mode moves\|worst common-mode move" $(SPAN_DIR)/ngspice.log
 
 # shortest bench of each block at the crossings of the specification's ranges, plain ngspice,
 # never in CI; a results file per case and the table under build/crossings
 crossings: tools
 	python3 -m touvra.review.crossings --out build/crossings --jobs $(CROSSINGS_JOBS)
+
+# operating-point starts of the whole macro, and the same under the common-mode loop deck's names,
+# made again whenever a block's currents or sizes change
+starts: tools
+	python3 -m touvra.review.starts --out tb/starts.inc --work build/starts --jobs 3

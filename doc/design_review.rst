@@ -3,7 +3,8 @@ Design review record
 
 The plan was reviewed before any circuit existed. A second reading of the plan later added the cases
 C1 to C3, and a review of the first whole circuit added R12 to R23, which changed the transconductor
-to four spans switched in its output pairs and added the enable block. The tables follow each finding into the circuit and name the bench, test or recorded run
+to four spans switched in its output pairs and added the enable block. A review of the corners
+added R24 to R31, which repaired the wake-up, the bias start-up bench and CI's time. The tables follow each finding into the circuit and name the bench, test or recorded run
 that shows the fix. "Not yet run" means that no simulation shows the fix so far. All figures come
 from schematic simulations. A figure from a ``signoff sim signoff/touvra.toml BENCH --corner CORNER``
 run names the bench and corner; a plain deck names its path.
@@ -188,7 +189,12 @@ Findings of the review of the first whole circuit
        asked); THD at the 4 us code 0.34 to 0.58 % in all ten samples, at the 20 us code 0.38 to
        0.996 % in eight, and no figure in samples 5 and 6, whose operating points came from ngspice's
        transient fallback and left OUT moving before the step; cm_loop 54.8 deg (typical), 56.6 deg
-       (slow_cold), 50.4 deg (fast_hot), one signoff sim run each
+       (slow_cold), 50.4 deg (fast_hot), one signoff sim run each. Later the sense devices gained
+       100 kohm of rhigh in their sources, because N5's swing switched the weak-inversion pairs
+       fully and under mismatch N5's common mode then swung 49 mV at the tone (doc/failures.md,
+       THD at the 4 us code under mismatch at slow_cold): cm_loop 63.4 / 67.3 / 56.0 deg
+       (typical / slow_cold / fast_hot, .ci/run of 9c52aea); the cm_loop deck starts from
+       tb/cm_loop_starts.inc (make starts)
    * - R15
      - The bias spreads under mismatch (vbp line 0.66 to 1.19 uA); one sample drew 683 uA.
      - high
@@ -196,13 +202,19 @@ Findings of the review of the first whole circuit
        area, and each line's diode a stack of units; long devices of the same area matched as well
        but moved the current over the corners. Over 30 seeds at typical (tb/blocks/bias_spread.sp,
        block alone) sigma(I)/I is 1.9 % for the generator, 3.0 % on vbp, 2.9 % on vbn, 2.6 % on
-       vbpt and 3.1 % on vbns (7.8 and 8.1 to 10.7 % before), about the 3 % asked. supply_mismatch
-       stays open: M1 in gm_in carries the tails' current less the sinks' and spreads 7.9 %, five
-       times the difference of its two lines. Three variants in which one line fed the other brought
-       M1 to 2.6 to 2.8 % but left ngspice's operating-point search to its transient fallback, and
-       a unit current low enough for the row (R_B at 195 um) put the step at code 16 10.43 % off
-       its shape at fast_hot; doc/failures.md has the attempts and their figures.
-     - supply bench, row supply_mismatch; tb/blocks/bias_spread.sp
+       vbpt and 3.1 % on vbns (7.8 and 8.1 to 10.7 % before), about the 3 % asked. M1 in gm_in
+       carries the tails' current less the sinks' and spread five times the difference of its two
+       lines, 7.1 % at typical and 9.5 % at slow_cold, which also put code 0 over 4 us in three
+       slow_cold samples. The sink line is now fed by one tail unit of the vbpt line: the lines
+       differ by 0.31 and 0.39 % and M1 spreads 2.7 and 3.4 % (tb/blocks/bias_spread.sp, 30 seeds,
+       typical and slow_cold; at typical the generator, vbp, vbn, vbpt and vbns now spread 1.9, 3.0,
+       3.2, 2.6 and 2.7 %), and with the string's rhigh part cut to 62.3 kohm code 0 peaks at
+       3.36 to 3.86 us over the slow_cold samples. supply_mismatch stays open at 476.3 to 510.8 uA
+       (498.3 uA nominal): a unit current low enough for the row (R_B at 195 um) put the step at
+       code 16 10.43 % off its shape at fast_hot; doc/failures.md has the seven attempts and their
+       figures.
+     - supply bench, row supply_mismatch; thd bench at slow_cold (samples' code-0 steps);
+       tb/blocks/bias_spread.sp
    * - R16
      - No schematic carried wire loads.
      - medium
@@ -274,3 +286,121 @@ Findings of the review of the first whole circuit
      - medium
      - The supply bench runs at code 0, every group on.
      - supply bench: 492.1 uA at typical
+
+Findings of the review of the corners
+-------------------------------------
+
+The third review read the circuit with four spans, the matched bias block and wire loads, and
+simulated the bias block through a power-down release, the bias start-up deck, the span-switch deck,
+one code-0 step run with ngspice's resource report and 32-code step sweeps at the three corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 35 20
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - shown by
+   * - R24
+     - Wake-up read 9.3 / 11.6 / 5.6 us, but OUT was not settled: after the V_CM filter's bypass
+       V_CM held 8.8 to 13.5 mV off its reference and relaxed with the 0.6 ms filter, and the bench
+       took its level from the end of its own record.
+     - high
+     - A second timer keeps the bypass switch closed after the boost copy stops, so the reference
+       alone drives the hold capacitor for 5.5, 5.9 and 3.8 time constants at typical, slow_cold
+       and fast_hot; the error after the hand-over is 0.09, 0.13 and 0.15 mV
+       (tb/blocks/bias_wake.sp, bias block alone, 1 Tohm shunts). Most of the old error was the 10
+       Gohm shunts on the 30 Mohm filter, so both wake-up runs use 1 Tohm. The bench judges OUT
+       against the running macro's operating point at the same code, and refuses one that came from
+       the transient fallback; a pytest case holds a record that is still within 1 mV over its end
+       but 8 mV from the given level to "never settles". Fast_hot holds fewer than the five time
+       constants asked, because a ramp long enough there opens the bypass after 60 us at slow_cold.
+     - wakeup bench in .ci/run of 880e1bb: 10.3 us (typical, code 5), 17.8 us (slow_cold, code 1),
+       5.6 us (fast_hot, code 10)
+   * - R25
+     - CI ran 60 to 100 minutes; two thirds of each step run went to the operating-point search.
+     - high
+     - Starts for about 300 high-impedance nodes at each corner in tb/starts.inc, generated from the
+       macro's operating points (make starts), so every run finds its operating point directly in
+       57 to 108 iterations, and a run that needs the transient fallback says so in its log. KLU in
+       every transient, never in .noise. The step bench is a command bench whose eight codes run in
+       their own folders, two at a time. No maximum step was relaxed. .ci/run prints its elapsed time,
+       and the README has the minutes of each bench from that run.
+     - one code-0 step run at typical 44 s against 715 s; step bench 144 / 159 / 165 s at typical,
+       slow_cold and fast_hot (signoff sim, before the other repairs of this table); .ci/run
+   * - R26
+     - bias_startup gave no figure at typical: the solution went NaN when the bypass timer's
+       inverters switched inside a 200 ns step.
+     - high
+     - The deck holds a step of about 4 ns through 5 us after PD rises and 80 us after the
+       release, with pulse corners every 8 ns as breakpoints, and refuses a run whose timers end
+       late.
+     - bias_startup bench, one signoff sim run per corner: 0 us at each, the generator within 5 % 4.2,
+       12.5 and 3.6 us after the release
+   * - R27
+     - The tune string is rppd with one rhigh segment at its bottom, where an rhigh string is named.
+     - medium
+     - Not yet done.
+     - not yet run
+   * - R28
+     - At ss, 125 C, 2.7 V code 31 peaks at 18.5 us and code 0 is 14 % off its shape: the span
+       buffer and the string reference's cascode run out of room under VDDA.
+     - high
+     - Not yet done.
+     - not yet run
+   * - R29
+     - After the release the node common modes dip and overshoot (N5 274 and 336 mV at typical),
+       and the span-switch deck's window read the power-down state too.
+     - medium
+     - The deck's release window opens once VCM is within 10 mV of its settled level. The upset
+       itself is not mended: a release ramp three times slower halved it at N5 but left N5's
+       differential 4.4 mV off at 30 us; holding the node pairs at V_CM with the integrators frozen,
+       or precharging the mirror gates, is not built. Listed as release_common_mode. Four
+       settings of the enable block's edge resistors were tried against the span-change moves and
+       not adopted (doc/failures.md, Common mode upset by span changes). On the circuit of f422a36
+       N5 dips and overshoots by -381 / +464 mV (typical), -644 / +288 mV (slow_cold) and
+       -243 / +21 mV (fast_hot), and span changes move it by up to 106 / 134 / 155 mV. Since the
+       sink line follows the tail line (R15, commit 072f0b4) it starts after it: -394 / +439,
+       -683 / +293 and -193 / +359 mV, and span changes move N5 by up to 117 / 143 / 153 mV.
+     - make span-switch at each corner (CORNER=typical, slow_cold, fast_hot) on commits f422a36
+       and 072f0b4; the figures are in the pending list
+   * - R30
+     - THD margins are thin (0.996 % at the 20 us code in one mismatch sample).
+     - medium
+     - Open. The 20 us code was met again, its margin not widened for good: with the MOS-gate lead the
+       draws changed and sample 3 read 1.047 % at code 24, the first tap of the slowest span, where
+       the output copies of T4 and T5 see the largest load swing. N4 now swings 0.8 times its
+       former level (T4's output weight 1.25 times, the weights into N4 0.8 times), for 5 % more
+       output noise at code 0 and 4 % at code 31 at typical. Every sample meets the row; the
+       drawn biquad's rows will show the margin again.
+       Two later repairs widened the margins: the output amplifier's sink gate has a diode of its
+       own, so OUT's swing no longer reaches the shared vbn line (4 us code 0.42 to 0.19 % at
+       typical), and cm_reg's sense devices are degenerated (R14), so THD under mismatch is within
+       1 % at every corner.
+     - thd bench, signoff sim signoff/touvra.toml thd --corner typical --samples 10, with the lead's
+       resistor still in: 20 us code 0.421 % nominal, 0.324 to 0.899 % over the ten samples; without
+       it (the draws change again): 0.420 %, 0.341 to 0.774 %; 4 us code 0.420 %, 0.244 to 0.673 %.
+       After both repairs, signoff sim signoff/touvra.toml thd --corner C, ten samples, commit
+       f422a36: 4 us code 0.36 to 0.80 % (slow_cold), 0.15 to 0.34 % (typical), 0.44 to 0.84 %
+       (fast_hot); 20 us code 0.17 to 0.94, 0.35 to 0.70 and 0.22 to 0.51 %. With the sink line
+       following the tail line (commit 072f0b4, new draws): 4 us code 0.51 to 0.90 %, 0.18 to
+       0.28 % and 0.66 to 0.80 %; 20 us code 0.19 to 0.33 % (nine samples: sample 9 lost its
+       code-22 operating point), 0.42 to 0.55 % and 0.29 to 0.50 %
+   * - R31
+     - At fast_hot the first code of every span had the worst shape, 8.1 to 9.7 % against 10 %.
+     - high
+     - The phase lead across R_d is two NMOS gates in series, their channels joined and held near
+       VSS by their junctions, which tracks the output copies' gate load over the corners where the
+       MIM lead fell 10 % short at cap_bcs. A first cut held the channels through 2 Mohm, which let
+       the node common modes oscillate at 200 kHz in span 1 at fast_hot (wake-up 79.9 us); the
+       resistor is gone. With N4 scaled (R30), codes 0, 8, 16 and 24 read 2.41, 5.29, 6.98 and
+       7.10 % at fast_hot, 1.01, 3.06, 4.43 and 4.67 % at typical and 1.58, 1.78, 3.09 and 3.27 %
+       at slow_cold; the MIM lead with N4 scaled gives 2.16, 4.78, 5.39, 5.21 % at typical and
+       0.92, 2.21, 3.35, 3.41 % at slow_cold. With the string's rhigh part cut to 62.3 kohm
+       (commit 072f0b4, tap 0 higher when hot) they read 1.90, 4.61, 6.44 and 6.64 % at fast_hot,
+       0.84, 3.24, 4.58 and 4.80 % at typical and 1.15, 2.23, 3.49 and 3.61 % at slow_cold
+       (.ci/run of 7a2d136).
+     - step bench, signoff sim signoff/touvra.toml step at each corner (codes 0, 8, 16, 24 from
+       each code's record); wakeup bench at fast_hot; make span-switch at fast_hot

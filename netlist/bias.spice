@@ -182,13 +182,19 @@ xpt_sink3 pt_s2 vbn vss vss sg13_hv_nmos w=6u l=2u ng=6 ad=1.74p as=1.74p pd=15.
 xpt_off vbpt pdb vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; switch
 
 * degenerated sink line, one diode unit of the sink's geometry
-xns_src1 ns_cas vbp ns_s vdd sg13_hv_pmos w=16u l=2u ng=4 ad=4.64p as=4.64p pd=34.32u ps=34.32u ; two units' density in a stack of two, four times their area for matching
-xns_src2 ns_s vbp vdd vdd sg13_hv_pmos w=16u l=2u ng=4 ad=4.64p as=4.64p pd=34.32u ps=34.32u
-xns_srcc vbns vbpc ns_cas vdd sg13_hv_pmos w=8u l=1u ng=2 ad=2.32p as=2.32p pd=17.16u ps=17.16u ; two unit cascodes
+* fed by one tail unit of the vbpt line, so the sinks follow the tails: m1 carries their
+* difference, a fifth of the tail current, and a per cent between the two lines moves it by five.
+* Fed from vbp, as before, the two lines differed by 1.7 % (sigma) and m1 spread 7.1 % at typical
+* and 9.5 % at slow_cold over 30 seeds of the bias block alone; fed so, 0.3 % and 2.7 % and 3.4 %
+* (tb/blocks/bias_spread.sp). No cascode: under vbpc the feed, whose source sits 0.3 v under vdd,
+* went into triode at fast_hot
+xns_src1 vbns vbpt ns_s vdd sg13_hv_pmos w=16u l=2u ng=2 ad=4.64p as=4.64p pd=33.16u ps=33.16u ; one tail unit at four times its area, in a stack of two as the line's diode
+xns_src2 ns_s vbpt ns_src_p vdd sg13_hv_pmos w=16u l=2u ng=2 ad=4.64p as=4.64p pd=33.16u ps=33.16u
+xns_src_r ns_src_p vdd vss rppd w=1u l=570u b=0 ; as the tail unit, 0.3 v at 2 ua
 xns_dio1 vbns vbns ns_s1 vss sg13_hv_nmos w=6u l=2u ng=3 ad=1.74p as=1.74p pd=13.74u ps=13.74u ; sink unit's density in a stack of three, nine times its area: its offset against the tails moves m1
 xns_dio2 ns_s1 vbns ns_s2 vss sg13_hv_nmos w=6u l=2u ng=3 ad=1.74p as=1.74p pd=13.74u ps=13.74u
 xns_dio3 ns_s2 vbns ns_src vss sg13_hv_nmos w=6u l=2u ng=3 ad=1.74p as=1.74p pd=13.74u ps=13.74u
-xns_r ns_src vss vss rppd w=1u l=471u b=0 ; sink unit, 0.25 v at 2 ua; 1 % short of the sinks' 475 um, which sets m1 at 1.05 units as with the first bias block
+xns_r ns_src vss vss rppd w=1u l=478u b=0 ; sink unit, 0.25 v at 2 ua; 0.6 % over the sinks' 475 um, which sets m1 at 1.05 units at typical as with the first bias block
 xns_off vbns pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; switch
 
 * common-mode reference
@@ -203,7 +209,9 @@ xref_cm_n vcm_diode vcm_diode vss vss sg13_hv_nmos w=2u l=2u ng=1 ad=0.58p as=0.
 * the generator's flicker noise reaches out one to one through vcm, so the buffer reads the
 * reference through a 0.6 ms low-pass. for the first microseconds after release the filter is
 * shorted and a sixteen-fold copy of the reference branch drives it, because the reference alone
-* would take tens of microseconds to charge the 20 pf and vcm must settle within 15 us
+* would take tens of microseconds to charge the 20 pf from zero. the copy leaves the hold
+* capacitor some 10 mv off, so the reference alone then drives it through the short before the
+* filter is put back
 xcm_filter vcm_ref vcm_quiet vss rhigh w=0.5u l=9200u b=0 ; 30 mohm
 xcm_hold vcm_quiet vss cap_cmim w=115.5u l=115.5u ; 20 pf
 xcm_bypass vcm_ref bypass vcm_quiet vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; small, so its charge barely moves the held level
@@ -227,10 +235,10 @@ xboost_r14 boost_ref boost_diode vss rppd w=0.5u l=356u b=0
 xboost_r15 boost_ref boost_diode vss rppd w=0.5u l=356u b=0
 xboost_r16 boost_ref boost_diode vss rppd w=0.5u l=356u b=0
 xboost_n boost_diode boost_diode vss vss sg13_hv_nmos w=32u l=2u ng=16 ad=9.28p as=9.28p pd=73.28u ps=73.28u ; 16 copies of xref_cm_n
-xboost_out boost_ref bypass vcm_ref vss sg13_hv_nmos w=2u l=0.5u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u ; switch
+xboost_out boost_ref boosting vcm_ref vss sg13_hv_nmos w=2u l=0.5u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u ; switch
 
-* bypass timer
-* the ramp starts only when vbp conducts, so the bypass ends a fixed charge time after the
+* boost timer
+* the ramp starts only when vbp conducts, so the boost ends a fixed charge time after the
 * generator starts
 xwake_src wake_ramp vbp vdd vdd sg13_hv_pmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; a quarter unit
 xwake_cap wake_ramp vss cap_cmim w=36.5u l=36.5u ; 2 pf, about 9 us at typical: the stacked generator settles later than unit devices would
@@ -239,8 +247,21 @@ xwake_n1 wake1 wake_ramp vss vss sg13_hv_nmos w=0.5u l=4u ng=1 ad=0.145p as=0.14
 xwake_p1 wake1 wake_ramp vdd vdd sg13_hv_pmos w=0.5u l=4u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u ; long, as xwake_n1
 xwake_n2 wake2 wake1 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 xwake_p2 wake2 wake1 vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xwake_n3 bypass wake2 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-xwake_p3 bypass wake2 vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xwake_n3 boosting wake2 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xwake_p3 boosting wake2 vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+
+* bypass timer
+* a second ramp, held at vss until the boost stops, keeps the filter shorted while the reference
+* alone settles the hold capacitor, its time constant 5.4 us at typical (270 kohm and 20 pf)
+xhold_src hold_ramp vbp vdd vdd sg13_hv_pmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; a quarter unit
+xhold_cap hold_ramp vss cap_cmim w=63.2u l=63.2u ; 6 pf, about 30 us at typical, or 5.5 time constants; 3.8 at fast_hot, where the unit current runs highest against the path
+xhold_reset hold_ramp boosting vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; switch, also closed in power-down
+xhold_n1 hold1 hold_ramp vss vss sg13_hv_nmos w=0.5u l=4u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u ; long, as xwake_n1
+xhold_p1 hold1 hold_ramp vdd vdd sg13_hv_pmos w=0.5u l=4u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u ; long, as xwake_n1
+xhold_n2 hold2 hold1 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xhold_p2 hold2 hold1 vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xhold_n3 bypass hold2 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xhold_p3 bypass hold2 vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 
 * string references
 * base_ref is v_com of the load at its own current density plus the threshold of m_t,
@@ -351,7 +372,7 @@ cw_pc3_foot pc3_foot vss 0.85f ; 10 um
 * tail and sink lines
 cw_pt_src pt_src vss 0.85f ; 10 um
 cw_pt_foot pt_foot vss 0.85f ; 10 um
-cw_ns_cas ns_cas vss 0.85f ; 10 um
+cw_ns_src_p ns_src_p vss 0.85f ; 10 um
 cw_ns_src ns_src vss 0.85f ; 10 um
 * common-mode reference and its filter
 cw_ref_cm_cas ref_cm_cas vss 0.85f ; 10 um
@@ -366,6 +387,10 @@ cw_wake2 wake2 vss 2.55f ; 30 um
 cw_boost_diode boost_diode vss 8.5f ; 100 um
 cw_wake_ramp wake_ramp vss 1.7f ; 20 um
 cw_wake1 wake1 vss 1.7f ; 20 um
+cw_boosting boosting vss 2.55f ; 30 um
+cw_hold_ramp hold_ramp vss 1.7f ; 20 um
+cw_hold1 hold1 vss 1.7f ; 20 um
+cw_hold2 hold2 vss 1.7f ; 20 um
 * string references
 cw_ref_str_cas ref_str_cas vss 0.85f ; 10 um
 cw_span_ref span_ref vss 2.55f ; 30 um

@@ -15,10 +15,10 @@ xg3n n3n vss cap_cmim w=18.3u l=18.3u
 xcm3 n3p n3n vcm vbn pdb vdd vss cm_reg
 
 * t2 reads n2
-xt2 n2p n2n d2p d2n vtune vbpt vbns vdd vss gm_in cd=0.32p
+xt2 n2p n2n d2p d2n vtune vbpt vbns vdd vss gm_in cd=0.31p
 xt2d d2p d2n n2n n2p vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd vss gm_out k=17.75 ; damping 7.276, crossed
 xt2i d2p d2n n3p n3n vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd vss gm_out k=5.05 ; 2.068 into n3
-xt2a d2p d2n n4p n4n vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd vss gm_out k=12.30 ; 5.042 into n4
+xt2a d2p d2n n4p n4n vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd vss gm_out k=9.84 ; 4.034 into n4, n4 scaled to 0.8
 xt2f d2p d2n n5n n5p vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd vss gm_out k=23.45 ; s and s^2 feedforward -9.609, crossed
 
 * t3 reads n3

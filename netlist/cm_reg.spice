@@ -5,12 +5,20 @@ xref rg vbn vss vss sg13_hv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6
 xdio rg rg vdd vdd sg13_hv_pmos w=4u l=8u ng=1 ad=1.16p as=1.16p pd=8.6u ps=8.6u ; long, matches the node sources
 
 * sense pairs, tails of 1 uA
+* each device has 100 kohm in its source. Undegenerated, N5's swing of 0.25 V a side switched each
+* pair fully at the peaks, and under mismatch the loop then let N5's common mode swing by 49 mV at
+* the tone (sample 4 at slow_cold, 1.1 % of second harmonic on N5); 100 kohm gave 32 mV and 0.75 %
+* there, 400 kohm cut the loop gain too far (58 mV; ideal resistors on the same draws)
 xtl1 s1 rg vdd vdd sg13_hv_pmos w=4u l=8u ng=1 ad=1.16p as=1.16p pd=8.6u ps=8.6u
 xtl2 s2 rg vdd vdd sg13_hv_pmos w=4u l=8u ng=1 ad=1.16p as=1.16p pd=8.6u ps=8.6u
-xsa x p s1 vdd sg13_hv_pmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.6u ps=8.6u ; near weak inversion, so the mirror offsets below refer to a few mV
-xra y vcm s1 vdd sg13_hv_pmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.6u ps=8.6u
-xsb x n s2 vdd sg13_hv_pmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.6u ps=8.6u
-xrb y vcm s2 vdd sg13_hv_pmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.6u ps=8.6u
+xsa x p sa vdd sg13_hv_pmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.6u ps=8.6u ; near weak inversion, so the mirror offsets below refer to a few mV
+xra y vcm ra vdd sg13_hv_pmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.6u ps=8.6u
+xsb x n sb vdd sg13_hv_pmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.6u ps=8.6u
+xrb y vcm rb vdd sg13_hv_pmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.6u ps=8.6u
+xrsa s1 sa vdd rhigh w=0.5u l=30.9u b=0 ; 100 kohm
+xrra s1 ra vdd rhigh w=0.5u l=30.9u b=0
+xrsb s2 sb vdd rhigh w=0.5u l=30.9u b=0
+xrrb s2 rb vdd rhigh w=0.5u l=30.9u b=0
 
 * proportional path, sinks into the nodes
 xdy y y vss vss sg13_hv_nmos w=2u l=8u ng=1 ad=0.58p as=0.58p pd=4.6u ps=4.6u ; 1 uA at balance
@@ -46,6 +54,10 @@ cw_x x vss 2.6f ; 30 um
 cw_z z vss 3.4f ; 40 um
 cw_s1 s1 vss 0.85f ; 10 um
 cw_s2 s2 vss 0.85f ; 10 um
+cw_sa sa vss 0.85f ; 10 um
+cw_ra ra vss 0.85f ; 10 um
+cw_sb sb vss 0.85f ; 10 um
+cw_rb rb vss 0.85f ; 10 um
 cw_vcm vcm vss 0.85f ; 10 um
 cw_pdb pdb vss 1.7f ; 20 um
 .ends cm_reg

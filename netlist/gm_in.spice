@@ -25,8 +25,18 @@ xrd sa sb vss rppd w=0.5u l=524u b=0 ; r_d 272 kohm, so r_d' = r_d/2 + 1/gm3 = 1
 * its zero cancels the pole of r_eff with the gate load of the output copies, which by itself
 * puts the step at the lowest tap of every span 10 % off its shape. cd follows the sum of the
 * transconductor's output weights
-xcda sa sb cap_cmim w={sqrt(cd/3e-3)} l={sqrt(cd/3e-3)}
-xcdb sb sa cap_cmim w={sqrt(cd/3e-3)} l={sqrt(cd/3e-3)}
+* the lead is two nmos gates in series, so it tracks the copies' gate load over the corners. A
+* mim lead falls by a tenth at fast_hot where that load rises, and left the lowest tap 8.6 % off
+* its shape there. The channels meet at lead, which has no resistor: only the junctions of its
+* diffusions tie it to the substrate at vss (in the benches also the shunts of 10 gohm and more;
+* its leakage level was not simulated), so the gates sit about 1.5 v above their channel and stay
+* strongly inverted
+* the pair floats between the sources because gates tied to vss let the input common mode into
+* the load, where the crossed feedback of every section turns it into a growing common-mode
+* oscillation at fast_hot. A 2 mohm resistor from lead to vss was such a path too: after a span
+* change or a release at fast_hot the node common modes oscillated at 200 khz in span 1
+xcda lead sa lead vss sg13_hv_nmos w={sqrt(cd/1.8e-3)} l={sqrt(cd/1.8e-3)} ng=1 ad={0.29u*sqrt(cd/1.8e-3)} as={0.29u*sqrt(cd/1.8e-3)} pd={2*sqrt(cd/1.8e-3)+0.58u} ps={2*sqrt(cd/1.8e-3)+0.58u} ; 4.4 ff/um2, 2.4 cd each, a tenth above the lead of cd across r_d
+xcdb lead sb lead vss sg13_hv_nmos w={sqrt(cd/1.8e-3)} l={sqrt(cd/1.8e-3)} ng=1 ad={0.29u*sqrt(cd/1.8e-3)} as={0.29u*sqrt(cd/1.8e-3)} pd={2*sqrt(cd/1.8e-3)+0.58u} ps={2*sqrt(cd/1.8e-3)+0.58u}
 
 * differential active load
 xm1a dp vcom vss vss sg13_hv_nmos w=7.2u l=3u ng=2 ad=2.09p as=2.09p pd=15.6u ps=15.6u ; 1 uA for the common-mode path, at the density of the m2 copies
@@ -54,6 +64,7 @@ cw_dn dn vss 3.4f ; 40 um
 cw_sa sa vss 3.4f ; 40 um
 cw_sb sb vss 3.4f ; 40 um
 cw_vcom vcom vss 3.4f ; 40 um
+cw_lead lead vss 1.7f ; 20 um
 cw_pta pta vss 6.8f ; 80 um
 cw_ptb ptb vss 6.8f ; 80 um
 cw_pna pna vss 2.6f ; 30 um

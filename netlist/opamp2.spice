@@ -1,12 +1,22 @@
-.subckt opamp2 inp inn out vbn pd vdd vss
+.subckt opamp2 inp inn out vbp vbpc pd vdd vss
 
 * power-down inverter
 xinvp pdb pd vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; minimum, static gate
 xinvn pdb pd vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u ; minimum, static gate
 
-* local sink gate, cut from vbn and grounded in power-down
-xpass vbn pdb bias vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; carries no dc current
-xgnd bias pd vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; carries no dc current
+* local sink gate
+* a diode of its own, fed from vbp by one cascoded unit. The output's swing reaches the sink gate
+* through xm7's gate-drain capacitance; on the shared vbn line it put 0.23 mV of the tone on every
+* bias line and on the node pairs' common mode, which the output copies turned into second
+* harmonic (out at 0.38 % H2 at the 4 us code, typical). Here it moves only this gate. In
+* power-down vbp and vbpc sit at vdda, so the feed stops, and xgnd grounds the gate
+xlsrc1 lsrc_s vbp vdd vdd sg13_hv_pmos w=8u l=2u ng=2 ad=2.32p as=2.32p pd=17.16u ps=17.16u ; one unit's density in a stack of two, four times its area for matching
+xlsrc2 lsrc_cas vbp lsrc_s vdd sg13_hv_pmos w=8u l=2u ng=2 ad=2.32p as=2.32p pd=17.16u ps=17.16u
+xlsrcc bias vbpc lsrc_cas vdd sg13_hv_pmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u ; unit cascode
+xldio1 bias bias ldio_s1 vss sg13_hv_nmos w=3u l=2u ng=3 ad=0.87p as=0.87p pd=7.74u ps=7.74u ; the vbn generator's stack: unit w/l, nine times its area
+xldio2 ldio_s1 bias ldio_s2 vss sg13_hv_nmos w=3u l=2u ng=3 ad=0.87p as=0.87p pd=7.74u ps=7.74u
+xldio3 ldio_s2 bias vss vss sg13_hv_nmos w=3u l=2u ng=3 ad=0.87p as=0.87p pd=7.74u ps=7.74u
+xgnd bias pd vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; carries no dc current in operation
 
 * input stage
 xtail tail bias vss vss sg13_hv_nmos w=10u l=2u ng=10 ad=1.45p as=1.74p pd=12.9u ps=15.48u ; 10 units, 10 ua
@@ -38,7 +48,9 @@ cw_first first vss 3.4f ; 40 um
 cw_zero zero vss 1.3f ; 15 um
 cw_out out vss 2.6f ; 30 um
 cw_bias bias vss 3.4f ; 40 um
-cw_vbn vbn vss 0.85f ; 10 um
+cw_vbp vbp vss 0.85f ; 10 um
+cw_vbpc vbpc vss 0.85f ; 10 um
+cw_lsrc_cas lsrc_cas vss 0.85f ; 10 um
 cw_pd pd vss 0.85f ; 10 um
 cw_pdb pdb vss 3.4f ; 40 um
 

@@ -18,7 +18,7 @@ xfilter INP INN n5p n5n vtune vbpt vbns vbpc fbpc1 fbpc2 fbpc3 vbn fbnc fbnc1 fb
 
 * output stage
 xbuf n5p n5n VCM sump sumn OUT vbp VDDA VSS out_buf
-xamp sump sumn OUT vbn pdh VDDA VSS opamp2
+xamp sump sumn OUT vbp vbpc pdh VDDA VSS opamp2
 
 * wire loads
 * estimates from the planned route, dropped once the block is drawn

@@ -4,12 +4,15 @@
 * about 8.4 % above the last
 * the bottom segment is part rhigh. The triode device's extrapolated threshold sits 84 mV above the
 * replica's at slow_cold and 18 mV below it at fast_hot, which alone would spread the seams from
-* 1.02 to 1.13; the rhigh part lifts the lowest tap when cold and lowers it when hot, which holds
-* every seam near 1.05
+* 1.02 to 1.13; the rhigh part lifts the lowest tap when cold and lowers it when hot. At 95.8 kohm
+* it did too much (seams 1.067 to 1.081 at slow_cold, 1.030 to 1.048 at fast_hot) and left code 0
+* 4 % under 4 us at slow_cold; at 62.3 kohm, with tap 0 5 mV lower, the seams read 1.031 to 1.069
+* over the corners and code 0 peaks at 3.62 us at slow_cold (signoff sim step at each corner).
+* Codes 8, 16 and 24 share tap 0, so the seams bound how far it may move
 * an rppd segment of r ohm is (r - 140)/508 um long, an rhigh one (r - 320)/3238 um
-xrs0h vbase bottom vss rhigh w=0.5u l=29.50u b=0 ; 95.8 kohm
-xrs0p bottom tap0 vss rppd w=0.5u l=173.24u b=0 ; 88.1 kohm, tap 0 at 469 mv above vbase
-xrs1 tap0 tap1 vss rppd w=0.5u l=27.41u b=0 ; tap 1, 504 mv
+xrs0h vbase bottom vss rhigh w=0.5u l=19.14u b=0 ; 62.3 kohm
+xrs0p bottom tap0 vss rppd w=0.5u l=235.33u b=0 ; 119.7 kohm, tap 0 at 464 mv above vbase
+xrs1 tap0 tap1 vss rppd w=0.5u l=31.26u b=0 ; tap 1, 504 mv
 xrs2 tap1 tap2 vss rppd w=0.5u l=29.53u b=0 ; tap 2, 543 mv
 xrs3 tap2 tap3 vss rppd w=0.5u l=31.86u b=0 ; tap 3, 585 mv
 xrs4 tap3 tap4 vss rppd w=0.5u l=34.43u b=0 ; tap 4, 630 mv

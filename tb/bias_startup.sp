@@ -7,6 +7,17 @@ bias start-up on a slow supply ramp and on power-down release
 * ramp to 1 ms, power-down from 1.2 ms to 1.3 ms, end at 1.4 ms
 .param ramp=1m pd_on=1.2m pd_off=1.3m
 
+* step pacing
+* ngspice stops with "timestep too small" when the boost and bypass timers' inverters switch
+* inside a long step. every corner of a pulse source is a breakpoint, so a train of 8 ns
+* corners holds the step at a few ns after each power-down edge, through the internal edges that
+* follow it (timers and ramps), and leaves the rest of the run at 200 ns
+.param pace=8n entry_window=5u release_window=80u
+vpace_entry pace_entry 0 pulse(0 1 {pd_on} {pace} {pace} {pace} {4*pace} {entry_window/(4*pace)})
+vpace_release pace_release 0 pulse(0 1 {pd_off} {pace} {pace} {pace} {4*pace} {release_window/(4*pace)})
+rpace_entry pace_entry 0 1meg
+rpace_release pace_release 0 1meg
+
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
 vpd pd_drive 0 pwl(0 0 {pd_on} 0 {pd_on+20n} {vdd} {pd_off} {vdd} {pd_off+20n} 0)
 vpdb pdb_drive 0 pwl(0 0 {ramp} {vdd} {pd_on} {vdd} {pd_on+20n} 0 {pd_off} 0 {pd_off+20n} {vdd})
@@ -52,8 +63,21 @@ xsink_load sink_load sink_load vdd vdd sg13_hv_pmos w=4u l=2u ng=1 ad=1.16p as=1
 
 .control
 set num_threads=1
-save i(vsrc_meter) i(vsink_meter)
+save i(vsrc_meter) i(vsink_meter) xbias.boosting xbias.bypass
 tran 20n 1.4m 0 200n
+
+* the timers must end inside the paced window after release
+let boost_end = 0
+let bypass_end = 0
+meas tran boost_end when v(xbias.boosting)=1 fall=last
+meas tran bypass_end when v(xbias.bypass)=1 fall=last
+let boost_us = 1e6*(boost_end - 1.3m)
+let bypass_us = 1e6*(bypass_end - 1.3m)
+echo "boost ends $&boost_us us and filter bypass $&bypass_us us after release"
+if boost_end < 1.3m or bypass_end < boost_end or bypass_end > 1.3m + 70u
+  echo "a timer after release ends outside the paced window"
+  quit 1
+end
 
 let src = i(vsrc_meter)
 let sink = i(vsink_meter)

@@ -30,7 +30,7 @@ vn5p n5p vcm 0
 vn5n n5n vcm 0
 
 xbuf n5p n5n vcm sump sumn out vbp vdd 0 out_buf
-xamp sump inx out vbn pd vdd 0 opamp2
+xamp sump inx out vbp vbpc pd vdd 0 opamp2
 
 * loop broken at the inverting input by a tian probe
 vprobe sumn inx dc 0 ac 1

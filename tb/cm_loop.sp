@@ -11,7 +11,10 @@ Touvra common-mode loops of the five integrator node pairs, broken at each cm_re
 .include netlist/out_buf.spice
 .option method=gear reltol=1e-4
 * stronger shunts than elsewhere: the operating point of the split node pairs needs them at
-* slow_cold, and 1 Gohm is far above every node's impedance near the loops' crossover
+* slow_cold, and 1 Gohm is far above every node's impedance near the loops' crossover. At dc they
+* load the V_CM filter's held node (rhigh, some 170 Mohm at slow_cold), so this deck's V_CM sits
+* at 0.805 V at slow_cold against about 0.91 V in the macro; with 10 Gohm shunts ngspice finds no
+* operating point here even from the starts
 .option rshunt=1e9
 .param inj=1
 
@@ -24,10 +27,11 @@ xbias pd pdb 0 hi hi 0 vbp vbpc vbn vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vbp
 xdac 0 hi 0 hi 0 hi pd pdb vbase vspan vtune vdd 0 tune_dac
 cvcm vcm 0 10p
 
-* start of the operating-point search: each cm_reg's integrator node z sits 1.7 to 1.9 V below
-* VDDA at every corner; started from zero, ngspice finds no operating point at slow_cold
-.nodeset v(xcm1.z)={vdd-1.75} v(xcm2.z)={vdd-1.75} v(xcm3.z)={vdd-1.75} v(xcm4.z)={vdd-1.75}
-.nodeset v(xcm5.z)={vdd-1.75}
+* start of the operating-point search: the macro's starts under this deck's names (make starts),
+* at code 16. Without them ngspice's gmin and source stepping fail at slow_cold since the bias
+* block's second V_CM timer came in, and the transient fallback gives no usable point
+.param c0=0 c1=0 c2=0 c3=0 c4=1
+.include tb/cm_loop_starts.inc
 
 * load drivers for the output pairs, inputs quiet at 0.9 V
 vq q 0 0.9
@@ -85,8 +89,8 @@ xcm3 c3p c3n vcm vbn pdb vdd 0 cm_reg
 
 * n4: t2 and t5 write, t4 reads
 xk4 n4p n4n 0 env_caps
-xw42 dp dn n4p n4n vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd 0 gm_out k=12.30
-xw45 dp dn n4n n4p vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd 0 gm_out k=7.37
+xw42 dp dn n4p n4n vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd 0 gm_out k=9.84
+xw45 dp dn n4n n4p vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd 0 gm_out k=5.90
 xr4 n4p n4n r4p r4n vtune vbpt vbns vdd 0 gm_in
 l4p n4p c4p 1e9
 l4n n4n c4n 1e9
@@ -101,11 +105,11 @@ xk5 n5p n5n 0 env_caps
 xw51 dp dn n5p n5n vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd 0 gm_out k=21.14
 xw52 dp dn n5n n5p vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd 0 gm_out k=23.45
 xw53 dp dn n5n n5p vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd 0 gm_out k=21.15
-xw54 dp dn n5p n5n vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd 0 gm_out k=19.76
+xw54 dp dn n5p n5n vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd 0 gm_out k=24.70
 xw55 dp dn n5n n5p vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd 0 gm_out k=12.56
 xr5 n5p n5n r5p r5n vtune vbpt vbns vdd 0 gm_in
 xbuf n5p n5n vcm sump sumn out vbp vdd 0 out_buf
-xamp sump sumn out vbn pd vdd 0 opamp2
+xamp sump sumn out vbp vbpc pd vdd 0 opamp2
 cadc out 0 2p
 l5p n5p c5p 1e9
 l5n n5n c5n 1e9

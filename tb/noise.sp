@@ -45,19 +45,7 @@ rt3 t3s tune3 1k
 rt4 t4s tune4 1k
 
 xdut vdda vddd 0 inp inn out vcm pd tune0 tune1 tune2 tune3 tune4 touvra
-* start of the operating-point search for the level shifters, whose keepers latch: each output at
-* the rail that its pin sets; started from zero, ngspice misses it at fast_hot for some codes
-.nodeset v(xdut.pdh)=0 v(xdut.pdhb)={vdd}
-.nodeset v(xdut.t0)={(c0)*vdd} v(xdut.t0b)={(1-(c0))*vdd}
-.nodeset v(xdut.t1)={(c1)*vdd} v(xdut.t1b)={(1-(c1))*vdd}
-.nodeset v(xdut.t2)={(c2)*vdd} v(xdut.t2b)={(1-(c2))*vdd}
-.nodeset v(xdut.t3)={(c3)*vdd} v(xdut.t3b)={(1-(c3))*vdd}
-.nodeset v(xdut.t4)={(c4)*vdd} v(xdut.t4b)={(1-(c4))*vdd}
-* start of the operating-point search: each cm_reg's integrator node z sits 1.7 to 1.9 V below
-* VDDA at every corner; started from zero, ngspice finds no operating point at fast_hot
-.nodeset v(xdut.xfilter.xs1.xcm1.z)={vdd-1.75} v(xdut.xfilter.xsb.xcm2.z)={vdd-1.75}
-.nodeset v(xdut.xfilter.xsb.xcm3.z)={vdd-1.75} v(xdut.xfilter.xsa.xcm4.z)={vdd-1.75}
-.nodeset v(xdut.xfilter.xsa.xcm5.z)={vdd-1.75}
+.include tb/starts.inc
 cadc out 0 2p
 cvcm vcm 0 10p
 

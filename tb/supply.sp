@@ -16,7 +16,7 @@ Touvra supply current, running at tune code 0
 .include netlist/biquad_a.spice
 .include netlist/filter.spice
 .include netlist/touvra.spice
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd_core}
@@ -30,6 +30,7 @@ cip inp 0 2p
 cin inn 0 2p
 
 * pd low, code 0, the span that draws the most
+.param c0=0 c1=0 c2=0 c3=0 c4=0
 vpd pds 0 0
 rpd pds pd 1k
 rt0 0 tune0 1k
@@ -39,19 +40,7 @@ rt3 0 tune3 1k
 rt4 0 tune4 1k
 
 xdut vdda vddd 0 inp inn out vcm pd tune0 tune1 tune2 tune3 tune4 touvra
-* start of the operating-point search for the level shifters, whose keepers latch: each output at
-* the rail that its pin sets; started from zero, ngspice misses it at fast_hot for some codes
-.nodeset v(xdut.pdh)=0 v(xdut.pdhb)={vdd}
-.nodeset v(xdut.t0)={(0)*vdd} v(xdut.t0b)={(1-(0))*vdd}
-.nodeset v(xdut.t1)={(0)*vdd} v(xdut.t1b)={(1-(0))*vdd}
-.nodeset v(xdut.t2)={(0)*vdd} v(xdut.t2b)={(1-(0))*vdd}
-.nodeset v(xdut.t3)={(0)*vdd} v(xdut.t3b)={(1-(0))*vdd}
-.nodeset v(xdut.t4)={(0)*vdd} v(xdut.t4b)={(1-(0))*vdd}
-* start of the operating-point search: each cm_reg's integrator node z sits 1.7 to 1.9 V below
-* VDDA at every corner; started from zero, ngspice finds no operating point at fast_hot
-.nodeset v(xdut.xfilter.xs1.xcm1.z)={vdd-1.75} v(xdut.xfilter.xsb.xcm2.z)={vdd-1.75}
-.nodeset v(xdut.xfilter.xsb.xcm3.z)={vdd-1.75} v(xdut.xfilter.xsa.xcm4.z)={vdd-1.75}
-.nodeset v(xdut.xfilter.xsa.xcm5.z)={vdd-1.75}
+.include tb/starts.inc
 cadc out 0 2p
 cvcm vcm 0 10p
 

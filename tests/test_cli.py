@@ -61,9 +61,17 @@ def test_wakeup_from_the_command_line(tmp_path, uneven_time, write_wrdata, capsy
     time = uneven_time(0.0, 70e-6, 20e-9)
     value = 0.9 * (1 - np.exp(-np.maximum(time - 5e-6, 0.0) / 2e-6))
     path = write_wrdata(tmp_path / "wake.txt", time, value, single_scale=True, names=["v(out)"])
-    assert main(["wakeup", str(path), "--release", "5e-6"]) == 0
+    assert main(["wakeup", str(path), "--release", "5e-6", "--baseline", "0.9"]) == 0
     values = figures(capsys.readouterr().out)
     assert float(values["t_wake_us"]) == pytest.approx(2 * np.log(180), rel=1e-3)
+
+
+def test_wakeup_needs_the_settled_level(tmp_path, uneven_time, write_wrdata):
+    time = uneven_time(0.0, 70e-6, 20e-9)
+    value = 0.9 * (1 - np.exp(-np.maximum(time - 5e-6, 0.0) / 2e-6))
+    path = write_wrdata(tmp_path / "wake.txt", time, value, single_scale=True, names=["v(out)"])
+    with pytest.raises(SystemExit):
+        main(["wakeup", str(path), "--release", "5e-6"])
 
 
 @pytest.mark.parametrize("kind, value, label", [("max", "4.6", "code16"), ("min", "3.7", "code8")])

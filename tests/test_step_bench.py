@@ -55,3 +55,63 @@ def test_seam_ratios_need_every_edge_code():
     from touvra.benches.step import seam_ratios
     with pytest.raises(KeyError):
         seam_ratios({7: 5e-6, 8: 5.4e-6})
+
+
+def test_runs_follow_the_estimated_peak_time():
+    from touvra.benches.step import CODES, RUNS
+    assert sorted(RUNS) == list(CODES)
+    for code, (start, stop, max_step) in RUNS.items():
+        estimate = 3.0e-6 * 1.084 ** code
+        assert start == pytest.approx(max(20e-6, 4 * estimate), rel=0.01)
+        assert stop - start == pytest.approx(5 * estimate, rel=0.01)
+        assert max_step == pytest.approx(estimate / 150, rel=0.01)
+
+
+def test_run_codes_keeps_to_its_pool_and_each_code():
+    import threading
+    import time as clock
+    from touvra.benches.step import run_codes
+    lock = threading.Lock()
+    running = [0, 0]
+
+    def simulate(code):
+        with lock:
+            running[0] += 1
+            running[1] = max(running[1], running[0])
+        clock.sleep(0.02)
+        with lock:
+            running[0] -= 1
+        return code * 10
+
+    results = run_codes(simulate, codes=(0, 7, 8, 15, 16), pool=2)
+    assert results == {0: 0, 7: 70, 8: 80, 15: 150, 16: 160}
+    assert running[1] == 2
+
+
+def test_run_codes_passes_a_failed_run_on():
+    from touvra.benches.step import run_codes
+
+    def simulate(code):
+        if code == 16:
+            raise MeasurementError("code 16: no record")
+        return code
+
+    with pytest.raises(MeasurementError, match="code 16"):
+        run_codes(simulate)
+
+
+def test_report_gives_each_figure_from_its_code():
+    from touvra.benches.step import CODES, report
+    peaks = {code: 2e-6 * 1.08 ** code for code in CODES}
+    records = {}
+    for code in CODES:
+        tau = peaks[code]
+        time = np.linspace(0, 20e-6 + 12 * tau, 8001)
+        after = np.clip(time - 20e-6, 0, None)
+        records[code] = (time, 0.9 + 0.04 * (after / tau) * np.exp(1 - after / tau), 20e-6)
+    figures = dict(line.split(" = ") for line in report(records) if " = " in line)
+    assert float(figures["tpk_min_us"]) == pytest.approx(2.0, rel=1e-2)
+    assert float(figures["tpk_max_us"]) == pytest.approx(2.0 * 1.08 ** 31, rel=1e-2)
+    assert float(figures["tpk_code16_us"]) == pytest.approx(2.0 * 1.08 ** 16, rel=1e-2)
+    assert float(figures["seam_7_8"]) == pytest.approx(1.08, rel=1e-2)
+    assert float(figures["seam_23_24"]) == pytest.approx(1.08, rel=1e-2)

@@ -111,8 +111,8 @@ def _parser():
 
     command = commands.add_parser("wakeup", parents=[waveform], help="wake-up time")
     command.add_argument("--release", type=float, required=True, help="power-down release in s")
-    command.add_argument("--baseline", type=float,
-                         help="settled output in V (default: mean of the last 10 %% of the record)")
+    command.add_argument("--baseline", type=float, required=True,
+                         help="settled output in V, from the running circuit's operating point")
     command.add_argument("--tolerance", type=float, default=5e-3, help="band in V (default: 5e-3)")
     command.set_defaults(run=_wakeup)
 

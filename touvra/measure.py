@@ -254,38 +254,22 @@ def node_levels(time, positive, negative, reference, cascode_source, start):
     return NodeLevels(common_mode, room)
 
 
-def wake_up_time(time, value, release, baseline=None, tolerance=5e-3, tail=0.1):
-    """Time from release until the output enters and stays within tolerance of its baseline.
+def wake_up_time(time, value, release, baseline, tolerance=5e-3):
+    """Time from release until the output enters and stays within tolerance of its settled level.
 
-    Without a baseline, the settled level is the time-weighted mean of the
-    final ``tail`` of the record after release, and the output must move by
-    no more than a fifth of the tolerance within that part.
+    The settled level is given, never taken from the record, because an output that
+    drifts slowly towards it looks still over the end of a short record.
     """
     time, value = check_trace(time, value, "wake-up")
     if not tolerance > 0:
         raise ValueError("tolerance must be positive")
+    if baseline is None or not np.isfinite(baseline):
+        raise ValueError(f"settled level {baseline!r} is not a number")
+    baseline = float(baseline)
     if not time[0] <= release < time[-1]:
         raise MeasurementError(
             f"wake-up: release at {release:.4g} s lies outside the record "
             f"({time[0]:.4g} to {time[-1]:.4g} s)")
-
-    if baseline is None:
-        if not 0 < tail < 1:
-            raise ValueError("tail must be a fraction between 0 and 1")
-        tail_start = time[-1] - tail * (time[-1] - release)
-        final = time >= tail_start
-        if final.sum() < 2:
-            raise MeasurementError(
-                "wake-up: too few points at the end of the record for a baseline")
-        weights = _trapezoid_weights(time[final])
-        baseline = float(np.sum(weights * value[final]) / np.sum(weights))
-
-        # refuse a tail that still drifts, because it biases the baseline and the settling time
-        spread = np.ptp(value[final])
-        if spread > 0.2 * tolerance:
-            raise MeasurementError(
-                f"wake-up: the output still moves by {spread * 1e3:.3g} mV over the end of the "
-                "record that gives its baseline, it has not settled")
 
     deviation = value - baseline
     after = np.flatnonzero(time >= release)
@@ -295,7 +279,7 @@ def wake_up_time(time, value, release, baseline=None, tolerance=5e-3, tail=0.1):
     last = int(outside[-1])
     if last == time.size - 1:
         raise MeasurementError(
-            f"wake-up: the output is still {deviation[last] * 1e3:+.3g} mV from its baseline at "
+            f"wake-up: the output is still {deviation[last] * 1e3:+.3g} mV from its settled level at "
             "the end of the record, it never settles")
 
     # crossing of the band edge, interpolated

@@ -21,7 +21,7 @@ def plot_step(folder, output, title):
 
     figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
     for code in CODES:
-        record = read_wrdata(Path(folder) / f"step_code{code}.txt")
+        record = read_wrdata(Path(folder) / f"code{code}" / f"step_code{code}.txt")
         time, value, start = settled_output(record)
         peak = step_peak(time, value, start)
         after = time >= start

@@ -1,4 +1,5 @@
 import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -52,6 +53,30 @@ def parse_number(token, where, hint=""):
     if not math.isfinite(value):
         raise MeasurementError(f"{where} is {token}{hint}")
     return value
+
+
+# what ngspice prints when its operating-point search has failed and it falls back on a transient
+TRANSIENT_FALLBACK = "Transient op started"
+
+
+def operating_level(path, name):
+    """The figure ``name = number`` that a deck echoes once after its op run, from ngspice's log.
+
+    A log that shows the transient fallback is refused: the operating point did not come from
+    ngspice's own search, and slow nodes need not have settled where the fallback stopped.
+    """
+    try:
+        text = Path(path).read_text(errors="replace")
+    except OSError as error:
+        raise MeasurementError(f"{path}: {error.strerror}") from None
+    if TRANSIENT_FALLBACK in text:
+        raise MeasurementError(
+            f"{path}: ngspice found no operating point by its own search and fell back on a "
+            "transient, so no settled level is taken from it")
+    found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise MeasurementError(f"{path}: {len(found)} lines give {name}, one is needed")
+    return parse_number(found[0], f"{path}: {name}")
 
 
 def _is_number(token):

@@ -9,9 +9,10 @@ bias_wake: vcm after a power-down release, against its static level
 .include netlist/bias.spice
 .temp 27
 .param vdd=3.3
-* 10 gohm shunts as in the sign-off configuration, without which the operating point fails
-* at typical
-.option method=gear reltol=1e-4 rshunt=1e10
+* 1 tohm shunts: without shunts the operating point fails at typical, and the 10 gohm of the
+* sign-off configuration draw about 0.35 na through the 30 mohm filter, which holds vcm some
+* 10 mv under its reference in the static level and in the transient alike
+.option method=gear reltol=1e-4 rshunt=1e12
 
 * the operating point takes the dc values (running); the transient ramps the supply with pd
 * high from all nodes at 0 v and releases pd at 30 us
@@ -50,14 +51,36 @@ echo "static vcm $&static V"
 setplot const
 let vcm_static = op1.static
 
-tran 2n 100u 0 5n uic
-let error = abs(v(vcm) - const.vcm_static)
-meas tran error_15us find error at=45u
-meas tran error_late max error from=45u to=100u
-let worst = 1000*error_late
-echo "vcm_wake_error_mv = $&worst"
+tran 2n 120u 0 5n uic
+let error = v(vcm) - const.vcm_static
+
+* boost and bypass ends, each a falling edge after the release at 30 us
+let boost_end = 0
+let bypass_end = 0
+meas tran boost_end when v(xbias.boosting)=1 fall=last
 meas tran bypass_end when v(xbias.bypass)=1 fall=last
+if boost_end < 30u or bypass_end < boost_end
+  echo "no boost or bypass end found after release"
+  quit 1
+end
+let boost_us = 1e6*(boost_end - 30u)
 let bypass_us = 1e6*(bypass_end - 30u)
-echo "filter bypass ends $&bypass_us us after release"
+echo "boost ends $&boost_us us and filter bypass $&bypass_us us after release"
+
+* error at the boost end, and the held level against the reference as the bypass opens
+let held = v(xbias.vcm_quiet) - v(xbias.vcm_ref)
+let before = bypass_end - 0.1u
+meas tran error_boost find error at=$&boost_end
+meas tran held_end find held at=$&before
+echo "vcm error $&error_boost V at the boost end, held level $&held_end V from the reference at the bypass end"
+
+* worst error from the bypass end to the end of the run, where vcm relaxes with the filter alone
+meas tran error_high max error from=$&bypass_end to=120u
+meas tran error_low min error from=$&bypass_end to=120u
+let worst = 1000*abs(error_high)
+if abs(error_low) > abs(error_high)
+  let worst = 1000*abs(error_low)
+end
+echo "vcm_handover_error_mv = $&worst"
 .endc
 .end

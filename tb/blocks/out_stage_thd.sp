@@ -32,7 +32,7 @@ vn5p n5p vcm dc 0 sin(0 0.25 100k)
 vn5n n5n vcm dc 0 sin(0 -0.25 100k)
 
 xbuf n5p n5n vcm sump sumn out vbp vdd 0 out_buf
-xamp sump sumn out vbn pd vdd 0 opamp2
+xamp sump sumn out vbp vbpc pd vdd 0 opamp2
 cadc out 0 2p
 
 .control

@@ -22,7 +22,7 @@ Touvra step response at one tune code, with the input common mode and the VCM pi
 .include netlist/touvra.spice
 .option method=gear reltol=1e-4 rshunt=1e10
 
-* timing as in tb/step.sp: peak time estimated at 3.0 us times 1.084 a code, the step after at
+* timing as in the step bench: peak time estimated at 3.0 us times 1.084 a code, the step after at
 * least 20 us or four estimates, the record five estimates past it, the maximum step a 150th of
 * the estimate (a 30th serves a peak time alone)
 .param estimate={3u*pwr(1.084, code)}

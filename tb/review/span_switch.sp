@@ -73,11 +73,27 @@ let d5 = v(xdut.n5p) - v(xdut.n5n)
 foreach j 1 2 3 4 5
   let abs_d$j = abs(d$j)
 end
+* the release window opens once the VCM pin is within 10 mV of its level at 45 us, because
+* before that every node pair follows the pin up from power-down
+meas tran vcm_settled find v(vcm) at=45u
+let vcm_error = abs(v(vcm) - vcm_settled)
+let vcm_ready = 1
+meas tran vcm_ready when vcm_error=10m fall=last from=10u to=45u
+if vcm_ready > 44e-6
+  echo "VCM not within 10 mV of its settled level before 44 us"
+  quit
+end
+if vcm_ready < 10e-6
+  echo "no VCM settling edge found after the release"
+  quit
+end
+let vcm_ready_us = vcm_ready*1e6
+echo "release window from $&vcm_ready_us us, VCM within 10 mV of $&vcm_settled V"
 foreach j 1 2 3 4 5
-  meas tran dmax_$j max d$j from=10u to=45u
-  meas tran dmin_$j min d$j from=10u to=45u
-  meas tran cmhigh_$j max cm$j from=10u to=45u
-  meas tran cmlow_$j min cm$j from=10u to=45u
+  meas tran dmax_$j max d$j from=$&vcm_ready to=45u
+  meas tran dmin_$j min d$j from=$&vcm_ready to=45u
+  meas tran cmhigh_$j max cm$j from=$&vcm_ready to=45u
+  meas tran cmlow_$j min cm$j from=$&vcm_ready to=45u
   meas tran dlate_$j max abs_d$j from=30u to=45u
   let dmax_mv = dmax_$j*1e3
   let dmin_mv = dmin_$j*1e3
@@ -86,6 +102,17 @@ foreach j 1 2 3 4 5
   let dlate_mv = dlate_$j*1e3
   echo "release, n$j: differential $&dmin_mv to $&dmax_mv mV, common mode $&cmlow_mv to $&cmhigh_mv mV from V_CM, differential at most $&dlate_mv mV from 30 us"
 end
+let release_worst = 0
+foreach j 1 2 3 4 5
+  if abs(cmhigh_$j) > release_worst
+    let release_worst = abs(cmhigh_$j)
+  end
+  if abs(cmlow_$j) > release_worst
+    let release_worst = abs(cmlow_$j)
+  end
+end
+let release_worst_mv = release_worst*1e3
+echo "worst common-mode excursion after the release: $&release_worst_mv mV"
 let worst = 0
 foreach edge 50 70 90
   let ta = $edge*1e-6 - 5e-6

@@ -7,11 +7,11 @@ from pathlib import Path
 
 from ..ideal import peak_value
 from ..measure import shape_error, step_peak
-from ..waveform import MeasurementError, read_wrdata
+from ..waveform import MeasurementError, operating_level, read_wrdata
 from .step import settled_output
 
 PARENTS = ["section1", "biquad_b", "biquad_a", "filter", "touvra"]
-STEP_SIZE = 0.05  # differential, as in tb/step.sp
+STEP_SIZE = 0.05  # differential
 EDGE = 100e-9
 
 
@@ -22,16 +22,15 @@ RAMP = 2e-6
 EDGE_STEP = 4e-9
 
 
-# start of the operating-point search: each cm_reg's integrator node z sits 1.7 to 1.9 V below
-# VDDA at every corner; started from zero, ngspice finds no operating point at fast_hot
-NODESET = "\n".join(
-    f".nodeset v(xdut.xfilter.{path}.z)={{vdd-1.75}}"
-    for path in ("xs1.xcm1", "xsb.xcm2", "xsb.xcm3", "xsa.xcm4", "xsa.xcm5"))
+# start of the operating-point search, the same file as the plain decks include; it takes the tune
+# code from the parameters c0 to c4
+NODESET = Path("tb") / "starts.inc"
 
 
 # when its operating-point search fails, ngspice falls back on a transient; this one ramps the
 # supplies over 10 us and runs to 40 us, so that the slow nodes settle before the analysis
 OPTRAN = "optran 1 1 1 20n 40u 10u"
+FALLBACK = "Transient op started"
 
 
 
@@ -106,12 +105,13 @@ class Macro:
         self.header = Path(os.environ["SIGNOFF_HEADER"])
         self.cells = Path(os.environ["SIGNOFF_NETLIST"])
         self.vdd_core = float(os.environ["SIGNOFF_VDD_CORE"])
-        for path in (self.header, self.cells):
+        for path in (self.header, self.cells, self.root / NODESET):
             if not path.is_file():
                 raise SimulationError(f"missing {path}")
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / ".spiceinit").write_text(_spiceinit())
         self.runs = 0
+        self.fallbacks = []
         self.peaks = {}
         self.records = {}
 
@@ -127,12 +127,13 @@ class Macro:
         parents = "\n".join(f".include {self.root / 'netlist' / name}.spice" for name in PARENTS)
         # with uic and these starts in the deck, ngspice stopped at its first step on a level
         # shifter's output (wake-up at fast_hot), so the wake-up run goes without them
-        starts = f"{NODESET}\n{level_shift_start(code)}" if starts else ""
+        bits = " ".join(f"c{bit}={(code >> bit) & 1}" for bit in range(5))
+        starts = f".param {bits}\n.include {self.root / NODESET}" if starts else ""
         return f"""{title}
 .include {self.header}
 .include {self.cells}
 {parents}
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 {supplies or SUPPLIES}
 {stimulus}
 rip inps inp 1k
@@ -166,6 +167,9 @@ save out inp inn
         text = log.read_text(errors="replace")
         if result.returncode != 0 or "Error" in text or "error:" in text.lower():
             raise SimulationError(f"{name}: ngspice failed, see {log}")
+        if FALLBACK in text:
+            self.fallbacks.append(name)
+            print(f"{name}: operating point from the transient fallback, not found directly")
         for output in outputs:
             if not (self.folder / output).is_file():
                 raise SimulationError(f"{name}: no {output} written, see {log}")
@@ -243,18 +247,38 @@ save out inp inn
         record, = self.run(f"tone_code{code}", deck, [output])
         return record
 
+    def settled_level(self, code):
+        """OUT at the operating point of the running macro (PD low, inputs at 0.9 V) at a tune code.
+
+        The level must come from ngspice's own search, started from the deck's node starts,
+        never from its transient fallback.
+        """
+        name = f"level_code{code}"
+        # the 10 Gohm shunts of the other runs draw about 0.35 nA through the 30 Mohm V_CM filter
+        # and hold V_CM some 10 mV under its reference, so this run and the wake-up run use 1 Tohm
+        stimulus = "vip inps 0 0.9\nvin inns 0 0.9\n.option rshunt=1e12"
+        control = ('save xdut.xbias.vcm_quiet xdut.xbias.vcm_ref\n'
+                   'op\nlet level = v(out)\necho "settled_out = $&level"\n'
+                   'let held = v(xdut.xbias.vcm_quiet) - v(xdut.xbias.vcm_ref)\n'
+                   'echo "held V_CM $&held V from its reference"')
+        deck = self._deck(f"Touvra operating point at tune code {code}", stimulus, code, control)
+        self.run(name, deck, [])
+        return operating_level(self.folder / f"{name}.log", "settled_out")
+
     def wake(self, code, release, stop):
         """OUT after power-down is released at the given time.
 
         The supplies ramp up with pd high and the run starts from all nodes at 0 V, because with
-        pd high many nodes float and ngspice finds no operating point.
+        pd high many nodes float and ngspice finds no operating point. The shunts are those of
+        settled_level(), so that OUT settles to the level found there.
         """
         core = self.vdd_core
         pd_wave = f"pwl(0 0 {RAMP:g} {core:g} {release:g} {core:g} {release + EDGE:g} 0)"
         supplies = (f"vdda vdda 0 pwl(0 0 {RAMP:g} {{vdd}})\n"
                     f"vddd vddd 0 pwl(0 0 {RAMP:g} {{vdd_core}})")
         stimulus = (f"vip inps 0 pwl(0 0 {RAMP:g} 0.9)\n"
-                    f"vin inns 0 pwl(0 0 {RAMP:g} 0.9)")
+                    f"vin inns 0 pwl(0 0 {RAMP:g} 0.9)\n"
+                    ".option rshunt=1e12")
         output = f"wake_code{code}.txt"
         control = f"tran {EDGE_STEP / 4:g} {stop:g} 0 {EDGE_STEP:g} uic\nwrdata {output} v(out)"
         deck = self._deck(f"Touvra wake-up at tune code {code}", stimulus, code, control, pd_wave,

@@ -1,4 +1,8 @@
-"""Wake-up bench: power-down released at the code nearest 4 us, OUT to within 5 mV of its baseline."""
+"""Wake-up bench: power-down released at the code nearest 4 us, OUT to within 5 mV of its settled level.
+
+The settled level is OUT at the operating point of the running macro at the same code and
+corner, never the end of the wake-up record, where the held V_CM can still drift slowly.
+"""
 
 import sys
 
@@ -15,10 +19,13 @@ def main():
     try:
         macro = Macro()
         code = macro.nearest_code(4e-6)
+        level = macro.settled_level(code)
         record = macro.wake(code, RELEASE, RECORD)
-        result = wake_up_time(record.time, record.signal(), RELEASE + EDGE / 2, tolerance=TOLERANCE)
+        out = record.signal()
+        result = wake_up_time(record.time, out, RELEASE + EDGE / 2, level, tolerance=TOLERANCE)
         print(f"code {code}, peak time {macro.peak_time(code).time * 1e6:.3f} us, "
-              f"settled baseline {result.baseline:.4f} V")
+              f"settled level {level:.4f} V at the operating point, "
+              f"OUT {(out[-1] - level) * 1e3:+.2f} mV from it at the end of the record")
         print(f"t_wake_us = {result.time * 1e6:.3f}")
     except (MeasurementError, SimulationError) as error:
         print(f"wakeup: {error}", file=sys.stderr)

@@ -2,7 +2,7 @@
 
 Touvra is a tunable pulse-shaping filter macro for a barcode-scanner microcontroller on IHP SG13G2.
 It is a fifth-order, fully differential gm-C filter whose step response peaks at a time set by five
-static tune pins, from 2.74 us to 30.2 us at typical (step bench in the sign-off run of the Results
+static tune pins, from 2.68 us to 30.1 us at typical (step bench in the `.ci/run` of the Results
 section, schematic). It sits between a photodiode amplifier
 and the ADC, and it implements
 
@@ -23,15 +23,22 @@ planned route, from the kit's Magic extraction rules).
 
 After PD falls, the bias starts within a microsecond, and the enable block holds the output copies'
 cascode lines at VSS until a ramp started by the bias has passed their level. The ramp (a quarter
-unit of bias current into 2 pF) is timed for about 10 us at typical. By then vtune has reached its tap, so the filter's loops
-close damped and the output settles without ringing.
+unit of bias current into 2 pF) is timed for about 10 us at typical. By then vtune has reached its
+tap, so the filter's loops close damped and the output settles without ringing. V_CM reads its
+reference through a 0.6 ms low-pass; for the first microseconds after the release the low-pass is
+shorted and a sixteen-fold copy of the reference branch charges its 20 pF, and a second timer then
+keeps the short closed while the reference alone settles the capacitor for about five of its time
+constants, so V_CM is within 0.2 mV of its settled level when the low-pass is put back (0.09, 0.13
+and 0.15 mV at typical, slow_cold and fast_hot, `tb/blocks/bias_wake.sp` with plain ngspice, bias
+block alone).
+The wake-up bench judges OUT against the running macro's operating point at the same code.
 
 ## Block diagram
 
 ```
  INP,INN ──► T0 ──► [N1] S1 ──► [N2,N3] biquad B ──► [N4,N5] biquad A ──► out_buf ──► opamp2 ──► OUT
                       │  T1          │   T2, T3          ▲   T4, T5          followers   difference
-                      │              │                   │                    30 uA x2   amplifier
+                      │              │                   │                  11 + 29 uA   amplifier
                       └──────────────┴── s and s^2 feedforward into N5 (extra gm_out of T1, T2, T3)
 
  PD, TUNE0..4 (1.2 V) ──► level_shift x6 ──► bias (constant gm, VCM, vbase, vspan, span lines) ──► tune_dac ──► vtune
@@ -40,16 +47,16 @@ close damped and the output settles without ringing.
 
 | block | file | contents |
 |---|---|---|
-| gm_in | netlist/gm_in.spice | degenerated PMOS pair with degenerated tails, 5 uA a side, differential active load with bleed sinks and M_t, phase-lead capacitor across R_d |
+| gm_in | netlist/gm_in.spice | degenerated PMOS pair with degenerated tails, 5 uA a side, differential active load with bleed sinks and M_t, phase lead across R_d as two NMOS gates in series |
 | gm_out | netlist/gm_out.spice | one output pair of weight k, cascoded three-mirror difference in four finger groups, three switched by their cascode gates |
-| cm_reg | netlist/cm_reg.spice | common-mode regulator of one node pair, proportional sinks and integrating degenerated sources |
-| bias | netlist/bias.spice | constant-gm generator, start-up, cascoded mirrors, filtered V_CM reference and buffer, string references, degenerated tail and sink lines, switched cascode lines with their decode |
+| cm_reg | netlist/cm_reg.spice | common-mode regulator of one node pair: sense pairs with degenerated devices, proportional sinks and integrating degenerated sources |
+| bias | netlist/bias.spice | constant-gm generator, start-up, cascoded mirrors, filtered V_CM reference with its boost and bypass timers, V_CM buffer, string references, degenerated tail and sink lines, switched cascode lines with their decode |
 | level_shift | netlist/level_shift.spice | 1.2 V to VDDA shifter |
 | tune_dac | netlist/tune_dac.spice | 8-tap string (rhigh and rppd), 3-bit transmission-gate tree |
 | enable | netlist/enable.spice | release ramp that holds the output copies off until the tune references settle, and slows the span switching of the cascode lines |
-| opamp2 | netlist/opamp2.spice | two-stage Miller op-amp |
+| opamp2 | netlist/opamp2.spice | two-stage Miller op-amp, whose output sink takes its gate from a diode of its own, so that OUT's swing stays off the shared bias lines |
 | out_buf | netlist/out_buf.spice | PMOS followers and the four 100 kohm resistors |
-| section1, biquad_b, biquad_a, filter, touvra | netlist/ | levels above the leaf blocks |
+| section1, biquad_b, biquad_a, filter, touvra | netlist/ | levels above the leaf blocks; biquad_a holds N4 at 0.8 times its former swing, for THD at the first tap of the slowest span |
 
 ## Pins
 
@@ -65,41 +72,46 @@ close damped and the output settles without ringing.
 
 ## Results
 
-The figures below come from `signoff run signoff/touvra.toml`, run by `.ci/run` in a fresh clone of
-this repository (`CI=true HOME=$(mktemp -d) bash .ci/run`) at commit 2925e19, which simulates the
-schematic of the whole macro, or the blocks named by each bench, at each corner, with the matched
-bias block and every block's wire loads. Corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, 2.7 V,
--40 C, resistors and capacitors wcs) and fast_hot (ff, 3.6 V, 125 C, bcs). Every row that is not met is in
+The figures below come from `.ci/run` in a fresh clone of this repository
+(`CI=true HOME=$(mktemp -d) bash .ci/run`) at commit 7a2d136, which runs `signoff run
+signoff/touvra.toml` on the schematic of the whole macro, or the blocks named by each bench, at each
+corner, with every block's wire loads. Corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, 2.7 V,
+-40 C, resistors and capacitors wcs) and fast_hot (ff, 3.6 V, 125 C, bcs). That run ended SIGNOFF
+FAIL because signoff stopped on the locked noise row (Sign-off section); the figures are read from
+its `build/signoff/touvra/spec/values.csv` and the benches' logs. Every row that is not met is in
 `signoff/pending` with its figure and reason.
 
 | row | limit | typical | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
-| shape error at code 16 (function) | 10 % | 5.25 % | 3.24 % | 8.99 % | step |
-| peak time at code 0 | at most 4 us | 2.73 us | 3.82 us | 1.88 us | step |
-| peak time at code 31 | at least 20 us | 30.2 us | 41.3 us | 20.9 us | step |
-| seams, slower over faster peak time (project row) | 1.00 to 1.10 | 1.044 to 1.063 | 1.068 to 1.084 | 1.030 to 1.056 | step |
-| shape error, code nearest 4 us (project row) | 10 % | 1.92 % | 1.40 % | 5.51 % | thd |
-| shape error, code nearest 20 us (project row) | 10 % | 3.75 % | 1.10 % | 3.07 % | thd |
-| THD, code nearest 4 us, 1 Vpp | 1 % | 0.46 % | 0.88 % | 0.79 % | thd |
-| THD, code nearest 20 us, 1 Vpp | 1 % | 0.51 % | 0.27 % | 0.35 % | thd |
-| THD under mismatch, 10 samples, 4 us / 20 us | 1 % | 0.34 to 0.58 % / 0.38 to 0.996 % | | | thd |
-| output noise, 1 kHz to 1 MHz, worst code | 400 uV | 567 uV | 509 uV | 664 uV | noise |
-| supply current at code 0 | 500 uA | 496.0 uA | | | supply |
-| supply current under mismatch, 10 samples (project row) | 500 uA | 447.9 to 526.5 uA | | | supply |
-| power-down current | 2 uA | 0.0023 uA | 0.0017 uA | 0.073 uA | powerdown |
-| wake-up at the 4 us code | 60 us | 9.3 us | 11.6 us | 5.6 us | wakeup |
-| output amplifier phase margin | 45 deg | 78.0 deg | 77.0 deg | 79.4 deg | buffer_loop |
-| common-mode loops, worst node pair | 45 deg | 54.8 deg | 56.6 deg | 50.4 deg | cm_loop |
+| shape error at code 16 (function) | 10 % | 4.58 % | 3.49 % | 6.44 % | step |
+| shape error at codes 0, 8, 16, 24 | 10 % | 0.84, 3.24, 4.58, 4.80 % | 1.15, 2.23, 3.49, 3.61 % | 1.90, 4.61, 6.44, 6.64 % | step |
+| peak time at code 0 | at most 4 us | 2.68 us | 3.62 us | 1.92 us | step |
+| peak time at code 31 | at least 20 us | 30.1 us | 40.4 us | 21.2 us | step |
+| seams, slower over faster peak time (project row) | 1.00 to 1.10 | 1.032 to 1.049 | 1.031 to 1.045 | 1.054 to 1.069 | step |
+| shape error, code nearest 4 us (project row) | 10 % | 3.68 % | 1.72 % | 3.02 % | thd |
+| shape error, code nearest 20 us (project row) | 10 % | 3.46 % | 1.12 % | 2.39 % | thd |
+| THD, code nearest 4 us, 1 Vpp | 1 % | 0.18 % | 0.53 % | 0.69 % | thd |
+| THD, code nearest 20 us, 1 Vpp | 1 % | 0.41 % | 0.20 % | 0.30 % | thd |
+| THD under mismatch, 10 samples, 4 us / 20 us | 1 % | 0.18 to 0.28 % / 0.42 to 0.55 % | | | thd |
+| output noise, 1 kHz to 1 MHz, worst code | 400 uV | 587 uV | 526 uV | 670 uV | noise |
+| supply current at code 0 | 500 uA | 498.3 uA | | | supply |
+| supply current under mismatch, 10 samples (project row) | 500 uA | 476.3 to 510.8 uA | | | supply |
+| power-down current | 2 uA | 0.0023 uA | 0.0018 uA | 0.075 uA | powerdown |
+| wake-up at the 4 us code, against the running level | 60 us | 10.5 us | 18.1 us | 5.1 us | wakeup |
+| output amplifier phase margin | 45 deg | 77.8 deg | 76.7 deg | 79.2 deg | buffer_loop |
+| common-mode loops, worst node pair | 45 deg | 63.1 deg | 67.1 deg | 56.0 deg | cm_loop |
 | reference buffers, worst | 45 deg | 71.2 deg | 71.4 deg | 61.4 deg | ref_loop |
-| bias start-up after a 1 ms supply ramp | 20 us | no figure | 0 us | 0 us | bias_startup |
+| bias start-up after a 1 ms supply ramp | 20 us | 0 us | 0 us | 0 us | bias_startup |
 
-Every sample gives a THD figure, every node pair holds its common mode within 17.3 mV of V_CM at
-1 Vpp (thd bench, ten samples), and every operating point of the step and thd benches at the three
-corners came from ngspice's own search, with the starts that the benches set. The supply current
-under mismatch spreads because M1 in gm_in carries the tails' current less the sinks' (doc/failures.md,
-Bias). The bias start-up reads 0 us because the generator is within 5 % of its final current before
-the ramp ends. The bias start-up bench gives no figure at typical, because ngspice stops at its
-power-down release (doc/failures.md, Bias).
+The mismatch samples are judged at typical only. Run apart on the same circuit (commit 072f0b4,
+`signoff sim signoff/touvra.toml thd --corner slow_cold` and `--corner fast_hot`, ten samples each,
+schematic), THD under mismatch is 0.51 to 0.90 % (4 us) and 0.19 to 0.33 % (20 us) at slow_cold,
+where sample 9 gives no 20 us figure because its code-22 run lost its operating point, and 0.66 to
+0.80 % and 0.29 to 0.50 % at fast_hot; at slow_cold code 0 peaks at 3.36 to 3.86 us in those samples
+(the pending entry mismatch_at_corners). The common-mode loop deck's
+V_CM sits at 0.805 V at slow_cold, because its 1 Gohm shunts load the V_CM filter (Sign-off
+section). The bias start-up reads 0 us because the generator is within 5 % of its final current
+before the supply ramp ends.
 
 The model rows (coverage of 4 to 20 us, peak flatness, model agreement) wait for the error and noise
 model and are listed as not built. So are the layout of biquad A, its configuration of kind analog,
@@ -108,7 +120,7 @@ the DAC-tap fault and the layout fault.
 ![Step response at typical](doc/step_typical.png)
 
 `doc/step_typical.png` is generated by `python3 -m touvra.plot step` (what `make plot` runs) from the
-step bench's records at typical in the sign-off run above (schematic). The
+step bench's records at typical in the `.ci/run` above (commit 7a2d136, schematic). The
 dashed lines are the ideal H(s), time-scaled to each code's peak time and scaled to its peak.
 
 ## Sign-off
@@ -117,11 +129,40 @@ The project needs the `signoff` command, which judges the benches against the sp
 limits at every corner. Only a run whose last line reads SIGNOFF PASS is signed off. While rows are
 pending, `signoff run signoff/touvra.toml` ends SIGNOFF OPEN.
 
+At present `signoff run` stops with an error in its spec check: the locked noise row's
+`out_of_reach` holds the three recorded attempts as texts, which signoff reads as the names of record
+files, and the first is too long for a file name. The spec check then errors for the whole run and
+the faults check with it, so `.ci/run` ends SIGNOFF FAIL. Every bench still runs and writes its
+figures to `build/signoff/touvra/spec/values.csv`; the results below are read from there. The entry
+`touvra:spec:noise` in `signoff/pending` says so.
+
 The configuration `signoff/touvra.toml` includes `signoff/touvra.limits.toml`, an exact copy of the
 locked limits, and adds `rshunt=1e10` (10 Gohm from every node to ground) to every simulation,
 because ngspice often finds no operating point for the whole macro without it. The cm_loop bench
-uses 1 Gohm for the same reason, and the power-down bench, which needs no operating point, makes
-the shunts negligible (1e15 ohm) so that they do not add to the leakage it measures.
+uses 1 Gohm for the same reason, which loads the V_CM filter's held node so that the deck's V_CM
+sits at 0.805 V at slow_cold against about 0.91 V in the macro (doc/failures.md, Common mode), and
+the power-down bench, which needs no operating point, makes the shunts negligible (1e15 ohm) so that they do not add to the leakage it measures.
+
+`.ci/run` on this 8-core machine took 17 min 14 s at commit 7a2d136, with nothing else running.
+The minutes of each bench run in that run (wall time of each ngspice job; the step bench runs two
+ngspice at once, the thd and supply samples up to eight), printed by `python3 -m
+touvra.review.run_times`:
+
+| bench | typical | slow_cold | fast_hot | mismatch samples | total |
+|---|---|---|---|---|---|
+| bias_startup | 2.1 | 2.0 | 2.0 |  | 6.0 |
+| buffer_loop | 0.3 | 0.3 | 0.2 |  | 0.8 |
+| cm_loop | 0.4 | 0.5 | 0.6 |  | 1.5 |
+| noise | 2.4 | 2.3 | 2.4 |  | 7.0 |
+| powerdown | 5.3 | 5.3 | 5.1 |  | 15.7 |
+| ref_loop | 0.3 | 0.4 | 0.2 |  | 0.9 |
+| step | 3.3 | 3.1 | 3.2 |  | 9.6 |
+| supply | 0.2 |  |  | 10 runs, 0.3 to 0.4, 2.8 in all | 3.1 |
+| thd | 3.7 | 3.6 | 3.8 | 10 runs, 1.6 to 5.2, 26.5 in all | 37.6 |
+| wakeup | 7.5 | 7.4 | 7.2 |  | 22.1 |
+| all |  |  |  |  | 104.3 |
+
+The planted fault reruns the step bench at typical (about 2 minutes).
 
 ## Set-up
 
@@ -139,8 +180,16 @@ make step     # step response of the macro at typical: peak times, shape error, 
 make test     # measurement code tests
 ```
 
+The step bench is a command bench (`touvra/benches/step.py`): its eight codes run as separate
+ngspice runs in their own folders, two at a time, with the operating-point starts of
+`tb/starts.inc`. Every whole-macro run says in its log when ngspice reached its operating point only
+by the transient fallback.
+
 Other targets: `make bench-NAME CORNER=slow_cold` runs one bench, `make signoff` runs the whole
 sign-off, `make blocks` runs the block-level decks under `tb/blocks/` with plain ngspice.
+`make starts` makes `tb/starts.inc` again from the macro's operating points at the three corners
+(`python3 -m touvra.review.starts`), and `tb/cm_loop_starts.inc`, the same starts under the
+common-mode loop deck's names; run it whenever a block's currents or sizes change.
 `make noise-groups CORNER=fast_hot` runs `tb/review/noise_groups.sp` with plain ngspice and prints
 the output noise at codes 0 and 31 by device group, with the share of each group and of its flicker
 noise (`python3 -m touvra.review.noise_groups`). It fails when the groups do not add up to ngspice's
@@ -150,7 +199,8 @@ ranges that the three corners do not reach (low supply when hot, passives agains
 VDDA 3.6 V with VDDD 1.08 V, both input common-mode ends, 10 uA at VCM), with plain ngspice and
 never in CI. It writes a results file per case and a table under `build/crossings/`.
 `make span-switch CORNER=typical` runs `tb/review/span_switch.sp`: a power-down release at code 4
-and three span changes, printing each node pair's differential and common-mode excursions.
+and three span changes, printing each node pair's differential and common-mode excursions; its
+release window opens once VCM has settled.
 
 ## Documents
 

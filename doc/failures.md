@@ -112,6 +112,63 @@ width), with the span raised by 7 % to keep the peak times; both lower the first
 cascode sources near 0.62 V while the negative output peak takes the node to 0.65 V. vbnc is now
 0.13 V lower, in the shared line and in each switched line.
 
+**Shape at the lowest taps when hot.** At fast_hot the first code of every span ran 8.1 to 9.8 %
+off its shape, against 0.85 to 2.5 % inside a span, because the lowest tap runs the load's effective
+resistance highest and the MIM phase lead across R_d is about 10 % small at cap_bcs, just where the
+output copies' gate load grows. The lead is now two NMOS gates in series between the pair's
+sources, their channels joined and held near VSS by their junctions (first through 2 Mohm, see the
+next note), so it tracks the copies' gate load over the corners; it is 11 % larger than the MIM
+lead was. Codes 0, 8, 16 and 24 read 2.24, 5.18,
+6.83 and 6.98 % at fast_hot (signoff sim signoff/touvra.toml step --corner fast_hot, schematic).
+Scaling the MIM lead by 1.2 or 1.4 instead met fast_hot but put code 0 at typical and slow_cold
+over a point worse. The codes inside span 0 pay for the larger lead: code 7 reads 4.86 % at
+fast_hot (1.46 % before).
+
+**Common-mode oscillation through the lead's resistor.** The MOS-gate lead first had a 2 Mohm
+resistor from the channels' node to VSS. Together with the gates it passed the pair's source common
+mode to ground near 100 to 200 kHz, and at fast_hot in span 1 the node common modes then oscillated
+at about 200 kHz: after TUNE3 rose at 50 us N5's common mode swung by +-0.6 V until the next span
+change (make span-switch at fast_hot, 1155 mV worst move, against 115 mV with the MIM lead), and the
+wake-up at code 10 read 79.9 us, OUT 6 mV off its settled level at 30 us and 2.5 mV at 90 us
+(.ci/run, wakeup bench; 79.9 us without the scaling of N4 too, 5.6 us with the MIM lead, signoff sim
+signoff/touvra.toml wakeup --corner fast_hot). The resistor is gone: the node has only the
+channels' depletion capacitance and its junctions to the substrate, which hold it near VSS, so its
+common-mode path is about an eighth of the resistor's at 200 kHz. Wake-up at fast_hot is 5.6 us
+again (signoff sim, same command), and the step at codes 0, 8, 16 and 24 at fast_hot reads 2.41,
+5.29, 6.98 and 7.10 % (signoff sim signoff/touvra.toml step --corner fast_hot). Going back to the
+MIM lead instead, with N4 scaled, gave 8.83, 9.99, 9.19 and 8.31 % there (same command), and was not
+adopted.
+
+**THD at the 20 us code under mismatch.** With the MOS-gate phase lead, sample 3 of the ten
+fixed-seed samples read 1.047 % THD at the 20 us code (limit 1 %), where the circuit before it had
+read at most 0.880 % (signoff sim signoff/touvra.toml thd --corner typical --samples 10, both
+circuits). The lead itself was not the cause: at nominal typical, code 24 reads 0.742 % with it and
+0.741 % without it (the bench's tone run alone, schematic). The two extra devices of every
+transconductor shift ngspice's draw sequence, so each sample is a new draw. In the run with the
+lead, the three samples that land on code 24, the first tap of the slowest span, read 0.80 to
+1.05 %, and the seven on codes 26 and 27 read 0.39 to 0.59 %. The cause is the output copies' odd-order error: at the first tap the
+load swings most (117 mV peak differential at T5 at 1 Vpp out), and the difference of two copies in
+moderate inversion gives 0.57 % of third harmonic at that swing (a DC sweep of one copy at the load's
+level). T5 reads N5, whose swing the output sets, and T4 reads N4. N4 now swings 0.8 times its
+former level: T4's output weight is 1.25 times larger and the weights into N4 (T2 and T5) 0.8
+times. Code 24 reads 0.614 % at nominal typical and sample 3, the same draw, 0.899 %; the row is
+met in all ten samples (0.324 to 0.899 %). With the lead's resistor removed (previous note) the draws
+changed once more: the ten samples read 0.341 to 0.774 % at the 20 us code and 0.244 to 0.673 % at
+the 4 us code (signoff sim signoff/touvra.toml thd --corner typical --samples 10). The cost is 5 % more output noise at code 0 and 4 % at code 31
+(make noise-groups at typical, 512.0 to 539.1 uV and 565.7 to 586.6 uV) and 1.4 uA more supply
+current at code 0 (497.4 uA). Also tried: N5 scaled with N4 and a gain of 1.25 in the output stage,
+which brought sample 3 to 0.748 % but costs 11 % of noise and departs from the unity-gain
+difference amplifier that the specification names; N4 at 0.7, which brought sample 3 to 0.851 %
+for more noise. The copies' own density is no lever: at the same output current a denser copy needs
+a larger swing, and its third harmonic falls only from 0.57 to 0.45 % at twice the density.
+
+**Common-mode oscillation from a grounded lead.** Lead capacitors from each source of the pair to
+VSS pass the input common mode into the load, and the crossed feedback of every section turned it
+into a growing common-mode oscillation near 1 MHz at codes 0, 8 and 15 at fast_hot. The lead is a
+floating series pair instead. In the same trial each switched group's mirror input moved to the
+always-on lines, which brought codes 16 and 24 to 2.1 and 1.2 % but slowed code 0 (3.82 to 4.14 us
+at slow_cold, over tpk_short) for a cause not found, and was dropped.
+
 **Noise row missed after three attempts.** The output noise stays above 400 uV at every corner.
 The attempts, with their figures at codes 0 and 31 from `make noise-groups`, are: copies at a quarter
 of the density with the first-stage gain at 0.35 (586 and 601 uV at typical, rejected for THD);
@@ -229,15 +286,93 @@ at most 10 % for the function row), codes 0 and 8 are at 12.1 and 12.0 %, and th
 shrinks the span to 0.774 V (0.835 V now, tb/blocks/bias_levels.sp at typical). THD at the
 20 us code in mismatch sample 3 was 1.076 % there (thd bench, typical, samples 1 to 3). 193 um was
 not taken through the step or thd benches.
-supply_mismatch stays open with the present figure. The four trials above and the matching of the
-lines are its five recorded attempts.
+Once every bench found its operating point directly from the shared starts, the first variant was
+tried again with R_B at 191 um and the sink line's resistor at 478 um, and the starts taken again
+for it (make starts). The supply current was 449.9 to 487.5 uA over the ten samples at 474.2 uA
+nominal, with every operating point found directly (signoff sim signoff/touvra.toml supply
+--corner typical --samples 10), so the row was met. The step bench, though, found no operating
+point for codes 16 and 23 at slow_cold without the transient fallback, and at fast_hot code 16
+read 9.56 % and code 0 10.08 % off their shapes, on the circuit before the MOS-gate phase lead
+(signoff sim signoff/touvra.toml step --corner slow_cold,fast_hot). It was not adopted.
+supply_mismatch stays open with the present figure. The five trials above and the matching of the
+lines are its six recorded attempts.
+
+**Peak times spread by m1 under mismatch.** At slow_cold, three of the ten mismatch samples put code
+0 over the 4 us of tpk_short: 4.47, 4.50 and 4.57 us against 3.84 us nominal, and the samples
+spread from 3.17 to 4.57 us (signoff sim signoff/touvra.toml thd --corner slow_cold, the samples'
+code-0 step runs, circuit of f422a36). An operating point of four samples at slow_cold showed why:
+the triode devices and the load levels moved little, but M1's current moved by the same amount in
+every transconductor, 0.54 uA in sample 3 and 0.78 uA in sample 7 against 0.69 uA nominal, and the
+output copies, which run at M1's density, follow it. That is the tail line against the sink line,
+which M1's share of a fifth turns five times larger: the tails came from vbn and the sinks from vbp.
+Over 30 seeds of the bias block alone at slow_cold (a copy of tb/blocks/bias_spread.sp with its
+corner lines set to mos_ss_mismatch, res_wcs_mismatch, cap_wcs, -40 C and 2.7 V, plain ngspice; the
+Makefile's corner runs drop the kit's mismatch sections, so they do not serve here) the two lines
+differed by 2.2 % (sigma) and the stand-in M1 spread 9.5 %. Fixes:
+- feeding both lines from the generator's own diodes with large stacks gave 1.5 % and 8.7 %, not
+  enough; not adopted;
+- the sink line fed by one tail unit of the vbpt line, without a cascode (under vbpc the feed went
+  into triode at fast_hot, where M1 rose to 1.8 units): 0.39 % and 3.4 % at slow_cold, 0.31 % and
+  2.7 % at typical (1.67 % and 7.1 % before). With the sink line's resistor at 478 um the supply
+  current is 498.3 uA nominal, as before, and 476.3 to 510.8 uA over the ten samples (signoff sim
+  signoff/touvra.toml supply --corner typical); this is the first variant of Supply current spread
+  by m1 once more, at the present R_B, and every run of the step, supply and thd benches at the
+  three corners and in the typical samples found its operating point directly. It is
+  supply_mismatch's seventh attempt, and the row stays open. Code 0
+  then peaked at 3.75 us nominal and from 3.49 to 4.003 us over the samples at slow_cold, still one
+  over;
+- tap 0 lowered by 20 mV: codes 8, 16 and 24 share tap 0, so they moved as well, and the seams fell
+  below 1 (0.983 between codes 23 and 24 at fast_hot, 0.997 at typical; signoff sim step); not
+  adopted. On the circuit before, lowering tap 0 by 35 and 60 mV had also taken code 0's shape
+  error at fast_hot from 3.3 to 6.6 and 9.0 % (thd deck's code-0 step, 100 ns maximum step);
+- the rhigh part of the string's bottom segment cut from 95.8 to 62.3 kohm, with tap 0 5 mV lower
+  at typical: tap 0 now falls further when cold and rises when hot. Code 0 peaks at 3.62 us at
+  slow_cold, the seams read 1.031 to 1.045, 1.032 to 1.049 and 1.054 to 1.069 (slow_cold, typical,
+  fast_hot; 1.067 to 1.081, 1.044 to 1.061 and 1.030 to 1.048 before), and the first codes of the
+  spans at fast_hot are 1.90, 4.61, 6.44 and 6.64 % off their shape (2.41, 5.33, 7.00 and 7.11 %
+  before; signoff sim signoff/touvra.toml step at each corner). Over the ten samples at slow_cold
+  code 0 peaks at 3.36 to 3.86 us (thd bench's code-0 step runs).
+
+**Span-2 runs without a direct operating point at slow_cold under mismatch.** In the same ten
+samples at slow_cold the thd bench's runs at codes 21 to 23, which stand near 20 us there, reached
+their operating points only by the transient fallback in 18 runs (7 runs on the circuit before),
+and in sample 9 the code-22 step run then stopped with "timestep too small" 8.4 us into its record,
+so that sample gave no THD figure at the 20 us code. The sign-off judges the samples at typical,
+where every run found its point directly. The starts hold the levels of codes 0 and 31 only, to
+10 mV. What was tried on sample 9's code-22 operating point alone (plain ngspice op on the run's
+deck): the 324 start nodes set to the nominal slow_cold code-22 operating point to 0.1 mV found the
+point directly; the same values rounded to 10 mV did not, nor starts made at 1 mV from codes 0 and
+31, nor those with the 15 nodes that move with the code (vtune, the cm_reg integrators and sources,
+two mirror gates) set within 3 mV of the code-22 point. So the search at slow_cold needs a start
+consistent to about a millivolt; the cause was not found and this is not mended (pending entry
+mismatch_at_corners).
 
 **Bias start-up bench stopped at typical.** In the sign-off run of the circuit with the bias block's
-wire loads, ngspice stopped with "timestep too small" at node pd at the power-down release of
-tb/bias_startup.sp at typical (1.308 ms), and the row gave no figure there. The circuit without
-those wire loads stops at the same instant (signoff sim signoff/touvra.toml bias_startup). The
-deck keeps a 200 ns maximum step through its 20 ns PD edges, where the wake-up and power-down
-benches hold 4 ns. Open, and listed.
+wire loads, ngspice stopped with "timestep too small" at 1.308 ms in tb/bias_startup.sp at typical,
+and the row gave no figure there. The node it named, pd, was only the first node of a solution that
+had gone NaN. The stop came 8.3 us after the release, when the V_CM bypass timer's inverters switched
+inside a 200 ns step, not at the PD edge. The deck now holds a step of about 4 ns through 5 us after
+PD rises and 80 us after the release, with two pulse sources of its own whose corners every 8 ns are
+breakpoints (ngspice cuts the step after a breakpoint to a tenth of the gap to the next), and it
+refuses a run whose timers end later than 70 us after the release. bias_startup reads 0 us at
+every corner again, with the generator within 5 % 4.2, 12.5 and 3.6 us after the release (signoff sim
+signoff/touvra.toml bias_startup at each corner, schematic).
+
+**V_CM left off after the hand-over.** After the bypass of the V_CM filter ended, V_CM stayed 8.8 to
+13.5 mV off its reference, and OUT, which follows V_CM, reached 5 mV of its settled level only
+370 us (typical) and 963 us (slow_cold) after the release. Two causes added up. The sign-off
+configuration's 10 Gohm shunts draw about 0.35 nA from the 30 Mohm filter and its internal nodes,
+which holds V_CM 10.6 mV under its reference in the operating point as well as in the transient
+(bias block at typical: vcm_ref 0.90025 V and vcm_quiet 0.88965 V, against 0.89708 and 0.89697 V
+with 1 Tohm). With 1 Tohm shunts the boost copy and the bypass ending together still left 3.0, 3.8 and
+5.4 mV at typical, slow_cold and fast_hot. A second timer (a quarter unit into 6 pF) now keeps the
+bypass switch closed after the boost copy stops, so the reference alone drives the hold capacitor
+for 29.7, 38.3 and 19.1 us, that is 5.5, 5.9 and 3.8 time constants of its 250 to 300 kohm path. The
+error after the hand-over is 0.09, 0.13 and 0.15 mV (tb/blocks/bias_wake.sp, 1 Tohm shunts). A
+7.8 pF ramp would give five time constants at fast_hot but open the bypass 62 us after the release
+at slow_cold, and a 1.5 pF first ramp raised the boost-end error at fast_hot to 25 mV. Both
+wake-up runs now use 1 Tohm shunts, and the other benches keep 10 Gohm, so OUT before the step
+bench's step sits 6 to 13 mV under its true level, which no row reads.
 
 ## Output stage
 
@@ -256,6 +391,20 @@ at fast_hot.
 **Load in triode at fast_hot.** A 2u/8u mirror load went into triode because the output device's V_SG
 is only about 0.6 V there (THD 0.136 %). An 8u/2u load fixed it and cut the systematic offset at OUT
 from 7 mV to 3 mV.
+
+**The output's swing on every bias line.** The op-amp's output sink took its gate from the shared
+vbn line through a pass switch, so OUT's 1 Vpp reached vbn through the sink's gate-drain
+capacitance: at the 4 us code, typical, vbn carried 0.23 mV at the tone, vbpt 1.05 mV (through the
+tail line's sink) and the first transconductor's load 0.56 mV of common mode. A common mode at the
+signal frequency on a copy's input mixes with the differential signal into second harmonic, about
+the common mode over twice the overdrive, so every node pair carried second harmonic although the
+circuit is symmetric: 1.8 mV on N5 and 1.9 mV (0.38 %) on OUT (tone of the thd bench rerun with
+more nodes saved; a test copy of the op-amp whose sink gate followed vbn through an ideal buffer
+gave 0.44 mV on OUT). The op-amp now makes its sink gate with a diode of its own, fed from vbp by
+one cascoded unit, as the vbn generator is stacked. THD at the 4 us code fell from 0.42 to 0.19 %
+at typical and from 0.75 to 0.49 % at slow_cold (signoff sim signoff/touvra.toml thd, nominal,
+schematic), for 1 uA more supply current. The 20 us code, whose error is third harmonic from the
+copies at the largest swing, stays at 0.42 %.
 
 **Length parameter read in metres.** `l={lf}u` in a netlist was read as a bare number, which gave
 nonsense operating points. Plain numbers are written now.
@@ -289,7 +438,51 @@ follow the ramp itself, so the lines rise at 0.13 V/us and draw almost nothing f
 node common modes by up to 576 mV (N5, typical), because the NMOS copies and the PMOS mirrors of a
 group do not start and stop together. The enable block now feeds the switched NMOS and PMOS cascode
 lines through resistors sized against each group's gate area, so a group turns on and off over about
-2 us.
+2 us. The moves left are 109 mV (typical), 129 mV (slow_cold) and 147 mV (fast_hot), N5 each time,
+against the 100 mV aim. Tried: all six edge resistors twice as long, so the groups switch over
+about 4 us. At fast_hot the worst move rose to 164 mV (N5, at the change from span 1 to span 3),
+while the release upset fell to -198 and +241 mV on N5 (make span-switch at fast_hot, on a copy of
+commit 0c32936 with the enable block changed), so slower edges alone do not help. Then the PMOS
+side's three resistors alone, against the NMOS side's as they are (make span-switch on copies of
+0c32936, worst move, N5 each time):
+
+| PMOS resistors | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| as they are | 109 mV | 129 mV | 147 mV |
+| 0.7 times | | | 655 mV |
+| 1.1 times | 179 mV | 203 mV | 137 mV |
+| 1.4 times | | | 332 mV |
+
+The best ratio moves over the corners: fast_hot gains a little at 1.1 times while typical and
+slow_cold lose 70 mV, and the runs show no ratio that brings all three under 100 mV. Not adopted;
+open after four recorded attempts.
+
+**THD at the 4 us code under mismatch at slow_cold.** After the op-amp's own sink gate, the ten
+samples at slow_cold give 0.56 to 1.21 % at the 4 us code, three over 1 % (signoff sim
+signoff/touvra.toml thd --corner slow_cold, ten samples). In sample 4 N5 carries 49 mV of common
+mode at the tone, N4 4.8 mV, and OUT 1.08 % of second harmonic, most of it already on N4 (0.90 %)
+and N5. The tone rerun with N5's cm_reg saved shows its loop at work: the integrator node z swings
+52 mV at the tone and the sense outputs x and y 13 mV, while N5's swing of 0.25 V a side switches its
+weak-inversion sense pairs fully at the peaks. Tried on the same draws: the cm_reg tails, their
+reference diode and the integrator's tail copy degenerated by 300 kohm each (ideal resistors, so
+the mismatch draws stay the same): N5's common mode went from 49.2 to 50.9 mV and OUT's second
+harmonic did not fall, so the tails' mismatch is not the source. Current probes on the same draws
+(zero-volt sources in each output's leads) give the five writers into N5 0.02 to 0.04 uA of common
+mode at the tone each, 0.08 uA together, and the cm_reg 0.10 uA, against 8 to 11 uA of differential
+current per writer: the copies match well, and yet N5's common mode reaches 49 mV, so the loop does
+not hold N5's common mode at the tone in this sample. Its sense pairs run near weak inversion, so
+N5's swing of 0.25 V a side switches each pair fully at the peaks. Ideal resistors in the four
+sense devices' sources, on the same draws: 50 kohm gave 34.5 mV of common mode and 0.81 % of second
+harmonic on N5, 100 kohm 32.4 mV and 0.75 %, 200 kohm 38.7 mV and 0.84 %, 400 kohm 58.5 mV and
+1.14 %, against 49.2 mV and 1.10 % without. Fix: 100 kohm of rhigh in each sense device's source.
+With it the ten samples at slow_cold give 0.36 to 0.80 % at the 4 us code (nominal 0.52 %; signoff
+sim signoff/touvra.toml thd --corner slow_cold, ten samples, which are new draws because the
+resistors are new devices), and the common-mode loops' worst phase margin rises to 67.3 / 63.4 /
+56.0 deg (slow_cold / typical / fast_hot, from 56.5 / 54.7 / 50.2). The cost is a weaker loop
+through the release at typical and slow_cold: N5's common mode dips and overshoots by -381 and
++464 mV at typical (from -299 and +366), -644 and +288 mV at slow_cold (from -546 and +208) and
+-243 and +21 mV at fast_hot (from -269 and +212); the worst span-change moves are 106, 134 and
+155 mV (from 109, 129 and 147; make span-switch at each corner).
 
 **THD over 1 % in three mismatch samples.** With every node pair's common mode within 11 mV,
 samples 9 and 10 still give 1.06 and 1.10 % at the 4 us code and sample 5 1.19 % at the 20 us code
@@ -299,7 +492,18 @@ matching, moves each sample's code and gain. Open.
 **Common-mode overshoot after the release.** While the copies turn on, the node common modes
 overshoot V_CM once, by up to 609 mV on N5 (make span-switch, typical), because a group's NMOS copies
 and PMOS mirrors do not start together and the common-mode loops can correct only a few microamperes.
-Open; a slower ramp or a hold of the node pairs at V_CM during the ramp are the candidates.
+Part of that figure was the deck's own window, which opened at the release while every node pair
+still followed the VCM pin up from power-down. The window now opens once VCM is within 10 mV of its
+settled level (15.3 us at typical), and the upset itself is a dip of 274 mV and an overshoot of
+336 mV on N5, and 158 to 182 mV on N2, with the differential within 5 mV (make span-switch, typical,
+matched bias block). A release ramp three times slower (6 pF in the enable block) brought N5 to
+-188 and +186 mV and N2 to 107 mV, but left N5's differential 4.4 mV off at 30 us, where it had
+settled before, so it would cost wake-up time for half of the upset and was not adopted. Open; a
+hold of the node pairs at V_CM with the integrators frozen until the ramp has closed the line
+switches, or a precharge of the mirror gates, are the candidates. Since the sink line follows the
+tail line (Bias, Peak times spread by m1 under mismatch) it starts after it, and N5 overshoots by
+359 mV at fast_hot where it overshot by 21 mV before (-394 / +439, -683 / +293 and -193 / +359 mV at
+typical, slow_cold and fast_hot; make span-switch at each corner on the circuit of commit 072f0b4).
 
 **Operating points lost at fast_hot and slow_cold.** With the integral path of cm_reg and the
 enable block in place, ngspice found no operating point for some whole-macro step runs at fast_hot
@@ -320,6 +524,29 @@ over 10 us and runs to 40 us; ngspice's default runs 10 us without a ramp and st
 "timestep too small" in the one sample above. A fallback is still a poor start for a step: at
 fast_hot it left OUT drifting by 2.4 mV before the step, because the release transient of the
 node common modes outlasts 40 us.
+
+**Common-mode loop deck without an operating point at slow_cold.** In .ci/run of 58cebcf the
+cm_loop deck found no operating point at slow_cold: gmin and source stepping failed and ngspice's
+default transient fallback stopped on "timestep too small", so cm_stability had no figure there
+(56.6 deg in the sign-off run of 2925e19).
+- Cause: the bias block's second V_CM timer (commit 8449487). The deck fails on 8449487 and passes on
+  its parent 2925e19 (signoff sim signoff/touvra.toml cm_loop --corner slow_cold on each). At dc
+  both timers have run out, so the bypass and the boost copy are off as before; the new timer's
+  inverters lie on the path of gmin stepping, by which alone the deck had reached its point on
+  2925e19 too (its log shows dynamic gmin stepping, no direct solution).
+- Tried first: starts for the five node pairs at V_CM (no change); ngspice's supply-ramp fallback
+  (`optran 1 1 1 20n 40u 10u`), which gave 65.7 deg from an operating point that had not settled
+  (unity-gain frequencies of 25 to 900 kHz against about 1 MHz at typical), not adopted; starts for
+  the timers' nodes alone at their rails (gmin stepping failed again).
+- Fix: `make starts` also writes `tb/cm_loop_starts.inc`, the macro's starts under the deck's names
+  (bias block, tune line, node pairs, readers, cm_reg and output stage, and the deck's own output
+  copies' mirror gates). With it the deck's operating point is found directly at slow_cold in
+  about 30 s, and cm_stability reads 56.5 deg there.
+- Found on the way: the deck's 1 Gohm shunts load the V_CM filter's held node, an rhigh of some
+  170 Mohm at slow_cold, so the deck's V_CM sits at 0.805 V at slow_cold against about 0.91 V in
+  the macro. The run of 2925e19 shows the same 0.805 V. With 10 Gohm shunts ngspice finds no
+  operating point for the deck even from the starts, so the deck keeps 1 Gohm and its comment says
+  what it costs. Open: the loop margins at slow_cold are judged 0.1 V under the macro's V_CM.
 
 ## Benches
 
@@ -343,6 +570,22 @@ or address the constant plot (`const.worst`).
 **Stale settling figure.** A settling measure compared against the value at the end of the window
 and called a line settled while it still moved. It now compares against the static value and requires
 the error to be below the band at the window's end.
+
+**Operating-point search took two thirds of every run.** Only the level shifters' outputs and
+the cm_reg integrator nodes had start values, so ngspice found the whole macro's operating point by
+dynamic gmin stepping, 5,000 to 7,000 Newton iterations (488 of the 715 s of a code-0 step run at
+typical). Starts within about 10 mV of every high-impedance node at each corner, picked by the
+supply, with `itl1=500` for the 108 iterations that slow_cold needs, find it directly in 57 to 108
+iterations, about a second. Starts only 50 mV off fell back on gmin stepping, so tb/starts.inc is
+generated from the macro's operating points (make starts) and made again whenever a block's
+currents or sizes change. With KLU in every transient a code-0 step run takes 44 s.
+
+**Wake-up judged against its own record.** The wake-up bench took OUT's settled level from the
+last 8 us of its 90 us record, where OUT still followed V_CM's 0.6 ms filter, so it read 9.3 us at
+typical while OUT was 8 mV off its true level. The bench now takes the level from the running
+macro's operating point at the same code, found by ngspice's own search and refused when it came
+from the transient fallback (ngspice then prints "Transient op started"). slow_cold rose from
+11.6 to 17.8 us on that account.
 
 **Wake-up stopped by the step control.** The wake-up run held a maximum step of a thousandth of
 the run (150 ns), and ngspice stopped on "timestep too small" at the power-down release at every
