@@ -13,6 +13,9 @@ from .macro import Macro, SimulationError
 OUTPUT_PEAK = 0.5
 PERIODS = 4
 HARMONICS = 9
+# THD converges only near a hundredth of the tone's period: a 36th read it about a tenth low, and
+# a 200th moved it by under 0.007 points at slow_cold and fast_hot, at both codes
+STEPS_PER_PERIOD = 100
 TARGETS = {"4us": 4e-6, "20us": 20e-6}
 
 # node pairs, and the source of the always-on output copy's cascode that writes each positive node
@@ -50,7 +53,7 @@ def main():
             settle = max(10 * peak, 3 / frequency)
             probes = ["vcm", *(probe for pair in NODES.values() for probe in pair)]
             record = macro.tone(code, frequency, amplitude, settle, PERIODS,
-                                max_step=1 / (4 * HARMONICS * frequency), probes=probes)
+                                max_step=1 / (STEPS_PER_PERIOD * frequency), probes=probes)
             result = thd(record.time, record.signal(0), frequency, PERIODS, harmonics=HARMONICS)
             print(f"code {code} for {label}: peak time {peak * 1e6:.3f} us, tone {frequency:.1f} Hz, "
                   f"input {amplitude * 1e3:.1f} mV peak differential, "
