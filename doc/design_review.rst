@@ -404,3 +404,8 @@ one code-0 step run with ngspice's resource report and 32-code step sweeps at th
        (.ci/run of 7a2d136).
      - step bench, signoff sim signoff/touvra.toml step at each corner (codes 0, 8, 16, 24 from
        each code's record); wakeup bench at fast_hot; make span-switch at fast_hot
+   * - R32
+     - THD 1.12 and 1.22 % in slow_cold mismatch samples at the converged tone step.
+     - high
+     - T4, T5 loads at half r_eff; T0, T1, T3 gains raised; N2, N4, N5 regulators doubled.
+     - thd bench, three corners, ten samples

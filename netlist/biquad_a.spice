@@ -1,31 +1,32 @@
 .subckt biquad_a n4p n4n n5p n5n vtune vbpt vbns vbpc vbpc1 vbpc2 vbpc3 vbn vbnc vbnc1 vbnc2 vbnc3 vcm pdb vdd vss
 
 * node n4
-* n4 swings 0.8 times the level its coefficients gave, 0.38 V peak differential at 1 Vpp out:
-* t4's output copies read it, and at the first tap of the slowest span their odd-order error set
-* THD at the 20 us code (0.74 % at typical, code 24). t4's output weight is 1.25 times larger and
-* the weights into n4 0.8 times, which takes code 24 to 0.61 % for about 5 % more output noise
-xc4a n4p n4n cap_cmim w=57.7u l=57.7u
-xc4b n4n n4p cap_cmim w=57.7u l=57.7u
-xg4p n4p vss cap_cmim w=18.3u l=18.3u
-xg4n n4n vss cap_cmim w=18.3u l=18.3u
-xcm4 n4p n4n vcm vbn pdb vdd vss cm_reg
+* n4 swings 0.8 times the level its coefficients gave, 0.38 V peak differential at 1 Vpp out,
+* which shortens t4's load swing: the weights into n4 are 0.8 times and t4's 1.25 times
+* 1.3 pF to ground each side for the regulator at twice the drive, as on n2 and n5
+xc4a n4p n4n cap_cmim w=56.54u l=56.54u
+xc4b n4n n4p cap_cmim w=56.54u l=56.54u
+xg4p n4p vss cap_cmim w=29.4u l=29.4u
+xg4n n4n vss cap_cmim w=29.4u l=29.4u
+xcm4 n4p n4n vcm vbn pdb vdd vss cm_reg drive=2
 
 * node n5
-xc5a n5p n5n cap_cmim w=57.7u l=57.7u
-xc5b n5n n5p cap_cmim w=57.7u l=57.7u
-xg5p n5p vss cap_cmim w=18.3u l=18.3u
-xg5n n5n vss cap_cmim w=18.3u l=18.3u
-xcm5 n5p n5n vcm vbn pdb vdd vss cm_reg
+xc5a n5p n5n cap_cmim w=56.54u l=56.54u
+xc5b n5n n5p cap_cmim w=56.54u l=56.54u
+xg5p n5p vss cap_cmim w=29.4u l=29.4u
+xg5n n5n vss cap_cmim w=29.4u l=29.4u
+xcm5 n5p n5n vcm vbn pdb vdd vss cm_reg drive=2
 
 * t4 reads n4
-xt4 n4p n4n d4p d4n vtune vbpt vbns vdd vss gm_in cd=0.19p
-xt4o d4p d4n n5p n5n vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd vss gm_out k=24.70 ; 10.121 into n5, n4 scaled to 0.8
+* t4 and t5 set most of the third harmonic at the lowest taps. Their loads run at half r_eff
+* with r_d' at 0.75 of the unit's, so the load swings two thirds as far on 1.5 times the weights
+xt4 n4p n4n d4p d4n vtune vbpt vbns vdd vss gm_in cd=0.198p lrd=378u nt=2
+xt4o d4p d4n n5p n5n vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd vss gm_out k=37.05 ; 10.121 into n5, n4 scaled to 0.8
 
 * t5 reads n5
-xt5 n5p n5n d5p d5n vtune vbpt vbns vdd vss gm_in cd=0.17p
-xt5d d5p d5n n5n n5p vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd vss gm_out k=12.56 ; damping 5.146, crossed
-xt5b d5p d5n n4n n4p vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd vss gm_out k=5.90 ; -2.417 into n4 (scaled to 0.8), crossed
+xt5 n5p n5n d5p d5n vtune vbpt vbns vdd vss gm_in cd=0.177p lrd=378u nt=2
+xt5d d5p d5n n5n n5p vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd vss gm_out k=18.84 ; damping 5.146, crossed
+xt5b d5p d5n n4n n4p vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd vss gm_out k=8.85 ; -2.417 into n4 (scaled to 0.8), crossed
 
 * wire loads
 * estimates from the planned route, dropped once the block is drawn

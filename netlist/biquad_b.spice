@@ -1,11 +1,13 @@
 .subckt biquad_b n2p n2n n4p n4n n5p n5n vtune vbpt vbns vbpc vbpc1 vbpc2 vbpc3 vbn vbnc vbnc1 vbnc2 vbnc3 vcm pdb vdd vss
 
 * node n2
-xc2a n2p n2n cap_cmim w=57.7u l=57.7u
-xc2b n2n n2p cap_cmim w=57.7u l=57.7u
-xg2p n2p vss cap_cmim w=18.3u l=18.3u
-xg2n n2n vss cap_cmim w=18.3u l=18.3u
-xcm2 n2p n2n vcm vbn pdb vdd vss cm_reg
+* 1.3 pF to ground each side for the regulator at twice the drive, the floating pair 0.4 pF
+* smaller, so the differential capacitance stays 10.26 pF
+xc2a n2p n2n cap_cmim w=56.54u l=56.54u
+xc2b n2n n2p cap_cmim w=56.54u l=56.54u
+xg2p n2p vss cap_cmim w=29.4u l=29.4u
+xg2n n2n vss cap_cmim w=29.4u l=29.4u
+xcm2 n2p n2n vcm vbn pdb vdd vss cm_reg drive=2
 
 * node n3
 xc3a n3p n3n cap_cmim w=57.7u l=57.7u
@@ -22,9 +24,10 @@ xt2a d2p d2n n4p n4n vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd vss gm_ou
 xt2f d2p d2n n5n n5p vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd vss gm_out k=23.45 ; s and s^2 feedforward -9.609, crossed
 
 * t3 reads n3
-xt3 n3p n3n d3p d3n vtune vbpt vbns vdd vss gm_in cd=0.25p
-xt3b d3p d3n n2n n2p vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd vss gm_out k=20.39 ; -8.357 into n2, crossed
-xt3f d3p d3n n5n n5p vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd vss gm_out k=21.15 ; s^2 feedforward -8.667, crossed
+* n3 swings least, so r_d' is 0.55 of the unit's for 0.55 of the weights
+xt3 n3p n3n d3p d3n vtune vbpt vbns vdd vss gm_in cd=0.277p lrd=260u
+xt3b d3p d3n n2n n2p vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd vss gm_out k=11.21 ; -8.357 into n2, crossed
+xt3f d3p d3n n5n n5p vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd vss gm_out k=11.63 ; s^2 feedforward -8.667, crossed
 
 * wire loads
 * estimates from the planned route, dropped once the block is drawn

@@ -1,4 +1,4 @@
-.subckt cm_reg p n vcm vbn pdb vdd vss
+.subckt cm_reg p n vcm vbn pdb vdd vss drive=1
 
 * local pmos reference
 xref rg vbn vss vss sg13_hv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u ; one nmos unit, 1 uA
@@ -21,8 +21,11 @@ xrsb s2 sb vdd rhigh w=0.5u l=30.9u b=0
 xrrb s2 rb vdd rhigh w=0.5u l=30.9u b=0
 
 * proportional path, sinks into the nodes
-xdy y y vss vss sg13_hv_nmos w=2u l=8u ng=1 ad=0.58p as=0.58p pd=4.6u ps=4.6u ; 1 uA at balance
-xkp pm y vss vss sg13_hv_nmos w=4u l=8u ng=1 ad=1.16p as=1.16p pd=8.6u ps=8.6u ; 1 uA at balance, up to 2 uA
+* drive scales the sinks' share of the sense current and the node sources together. At 2 the
+* loop holds a node pair's common mode at the tone twice as firmly, which the pair's mismatch
+* otherwise turns into second harmonic, and the node needs twice the capacitance to ground
+xdy y y vss vss sg13_hv_nmos w={2u/drive} l=8u ng=1 ad={0.58p/drive} as={0.58p/drive} pd={4u/drive+0.6u} ps={4u/drive+0.6u} ; 1 uA at balance, sinks carry drive times it
+xkp pm y vss vss sg13_hv_nmos w=4u l=8u ng=1 ad=1.16p as=1.16p pd=8.6u ps=8.6u ; drive times 1 uA at balance
 xkp2 p y pm vss sg13_hv_nmos w=4u l=8u ng=1 ad=1.16p as=1.16p pd=8.6u ps=8.6u ; stacked for output resistance
 xkn nm y vss vss sg13_hv_nmos w=4u l=8u ng=1 ad=1.16p as=1.16p pd=8.6u ps=8.6u
 xkn2 n y nm vss sg13_hv_nmos w=4u l=8u ng=1 ad=1.16p as=1.16p pd=8.6u ps=8.6u
@@ -37,11 +40,11 @@ xzr z rg vdd vdd sg13_hv_pmos w=4u l=8u ng=1 ad=1.16p as=1.16p pd=8.6u ps=8.6u ;
 xcz z vdd cap_cmim w=36.5u l=36.5u ; 2 pf
 xzoff z pdb vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; holds the sources off in power-down
 
-* node sources, 1 uA at balance
-xrsp vdd qp vdd rhigh w=0.5u l=154.3u b=0 ; 500 kohm, 0.5 V at 1 uA
-xsp qp z p vdd sg13_hv_pmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.6u ps=8.6u
-xrsn vdd qn vdd rhigh w=0.5u l=154.3u b=0
-xsn qn z n vdd sg13_hv_pmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.6u ps=8.6u
+* node sources, drive times 1 uA at balance
+xrsp vdd qp vdd rhigh w=0.5u l={154.3u/drive} b=0 ; 500 kohm over drive, 0.5 V
+xsp qp z p vdd sg13_hv_pmos w={4u*drive} l=4u ng=1 ad={1.16p*drive} as={1.16p*drive} pd={8u*drive+0.6u} ps={8u*drive+0.6u}
+xrsn vdd qn vdd rhigh w=0.5u l={154.3u/drive} b=0
+xsn qn z n vdd sg13_hv_pmos w={4u*drive} l=4u ng=1 ad={1.16p*drive} as={1.16p*drive} pd={8u*drive+0.6u} ps={8u*drive+0.6u}
 
 * wire loads
 * estimates from the planned route, dropped once the block is drawn

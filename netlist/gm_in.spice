@@ -1,4 +1,4 @@
-.subckt gm_in inp inn dp dn vtune vbpt vbns vdd vss cd=0.2p
+.subckt gm_in inp inn dp dn vtune vbpt vbns vdd vss cd=0.2p lrd=524u nt=1
 
 * degenerated tails, 5 uA a side
 * five half units of the vbpt reference, each half the width at twice the resistance, each with
@@ -19,7 +19,7 @@ xrtb5 vdd ptb vdd rppd w=1u l=1140u b=0
 * degenerated input pair
 xm3a dp inp sa sa sg13_hv_pmos w=20u l=1u ng=2 ad=5.8p as=5.8p pd=41u ps=41u ; 1/gm3 near 16 kohm, a tenth of r_d'
 xm3b dn inn sb sb sg13_hv_pmos w=20u l=1u ng=2 ad=5.8p as=5.8p pd=41u ps=41u
-xrd sa sb vss rppd w=0.5u l=524u b=0 ; r_d 272 kohm, so r_d' = r_d/2 + 1/gm3 = 152 kohm
+xrd sa sb vss rppd w=0.5u l={lrd} b=0 ; at 524 um r_d is 272 kohm and r_d' = r_d/2 + 1/gm3 = 152 kohm
 
 * phase lead across r_d
 * its zero cancels the pole of r_eff with the gate load of the output copies, which by itself
@@ -41,8 +41,8 @@ xcdb lead sb lead vss sg13_hv_nmos w={sqrt(cd/1.8e-3)} l={sqrt(cd/1.8e-3)} ng=1 
 * differential active load
 xm1a dp vcom vss vss sg13_hv_nmos w=7.2u l=3u ng=2 ad=2.09p as=2.09p pd=15.6u ps=15.6u ; 1 uA for the common-mode path, at the density of the m2 copies
 xm1b dn vcom vss vss sg13_hv_nmos w=7.2u l=3u ng=2 ad=2.09p as=2.09p pd=15.6u ps=15.6u
-xra dp vcom vss rppd w=0.5u l=1180u b=0 ; 600 kohm, over 16 times the largest r_eff
-xrb dn vcom vss rppd w=0.5u l=1180u b=0
+xra dp vcom vss rppd w=0.5u l={1180u/nt} b=0 ; 600 kohm over nt, over 16 times the largest r_eff
+xrb dn vcom vss rppd w=0.5u l={1180u/nt} b=0
 
 * bleed sinks beside m1, 4 uA a side
 * they take most of the pair current, so m1 and its noise shrink while m2 keeps its gm/i
@@ -54,7 +54,10 @@ xrsb1 pnb vss vss rppd w=1u l=475u b=0
 xrsb2 pnb vss vss rppd w=1u l=475u b=0
 
 * triode tuning device
-xmt dp vtune dn vss sg13_hv_nmos w=0.75u l=3u ng=1 ad=0.22p as=0.22p pd=2.1u ps=2.1u ; narrow and long, so the lowest tap has near 0.45 v of overdrive
+* nt fingers of the unit device and the load resistors divided by nt give exactly r_eff/nt at
+* every tap and corner. A single finger 1.5 times as wide gave 1.37 to 1.54 times the unit's
+* conductance over a sweep of its gate from 1.0 to 1.9 V at the three corners
+xmt dp vtune dn vss sg13_hv_nmos w={0.75u*nt} l=3u ng={nt} ad={0.22p*nt} as={0.22p*nt} pd={2.1u*nt} ps={2.1u*nt} ; 0.75 um fingers, narrow and long, so the lowest tap has near 0.45 v of overdrive
 
 * wire loads
 * estimates from the planned route, dropped once the block is drawn

@@ -8,10 +8,11 @@ xg1n n1n vss cap_cmim w=18.3u l=18.3u
 xcm1 n1p n1n vcm vbn pdb vdd vss cm_reg
 
 * t1 reads n1
-xt1 n1p n1n d1p d1n vtune vbpt vbns vdd vss gm_in cd=0.30p
-xt1d d1p d1n n1n n1p vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd vss gm_out k=9.71 ; damping 3.978, crossed
-xt1b d1p d1n n2p n2n vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd vss gm_out k=20.39 ; 8.355 into n2
-xt1f d1p d1n n5p n5n vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd vss gm_out k=21.14 ; s^2 feedforward 8.665
+* r_d' at 0.9 of the unit's and the weights 0.9 times, for copy current spent on t4 and t5
+xt1 n1p n1n d1p d1n vtune vbpt vbns vdd vss gm_in cd=0.304p lrd=465u
+xt1d d1p d1n n1n n1p vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd vss gm_out k=8.74 ; damping 3.978, crossed
+xt1b d1p d1n n2p n2n vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd vss gm_out k=18.35 ; 8.355 into n2
+xt1f d1p d1n n5p n5n vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd vss gm_out k=19.03 ; s^2 feedforward 8.665
 
 * wire loads
 * estimates from the planned route, dropped once the block is drawn

@@ -41,18 +41,18 @@ xdrv q q dp dn vtune vbpt vbns vdd 0 gm_in
 * the dc level through a large inductor, which opens the loop at ac. The loop gain is the impedance
 * of the rest of the node pair over the cm_reg's own port impedance, both found by common-mode
 * current injection. This is exact for stability because the node pair alone has no right-half-plane zero.
-.subckt env_caps p n vss
-xca p n cap_cmim w=57.7u l=57.7u
-xcb n p cap_cmim w=57.7u l=57.7u
-xgp p vss cap_cmim w=18.3u l=18.3u
-xgn n vss cap_cmim w=18.3u l=18.3u
+.subckt env_caps p n vss wf=57.7u wg=18.3u
+xca p n cap_cmim w={wf} l={wf}
+xcb n p cap_cmim w={wf} l={wf}
+xgp p vss cap_cmim w={wg} l={wg}
+xgn n vss cap_cmim w={wg} l={wg}
 .ends env_caps
 
 * n1: t0 and t1 damping write, t1 reads
 xk1 n1p n1n 0 env_caps
-xw10 dp dn n1p n1n vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd 0 gm_out k=10.83
-xw11 dp dn n1n n1p vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd 0 gm_out k=9.71
-xr1 n1p n1n r1p r1n vtune vbpt vbns vdd 0 gm_in
+xw10 dp dn n1p n1n vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd 0 gm_out k=7.04
+xw11 dp dn n1n n1p vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd 0 gm_out k=8.74
+xr1 n1p n1n r1p r1n vtune vbpt vbns vdd 0 gm_in cd=0.304p lrd=465u
 l1p n1p c1p 1e9
 l1n n1n c1n 1e9
 ii1p 0 n1p dc 0 ac {inj}
@@ -62,10 +62,10 @@ ir1n 0 c1n dc 0 ac {1-inj}
 xcm1 c1p c1n vcm vbn pdb vdd 0 cm_reg
 
 * n2: t1, t2 damping and t3 write, t2 reads
-xk2 n2p n2n 0 env_caps
-xw21 dp dn n2p n2n vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd 0 gm_out k=20.39
+xk2 n2p n2n 0 env_caps wf=56.54u wg=29.4u
+xw21 dp dn n2p n2n vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd 0 gm_out k=18.35
 xw22 dp dn n2n n2p vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd 0 gm_out k=17.75
-xw23 dp dn n2n n2p vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd 0 gm_out k=20.39
+xw23 dp dn n2n n2p vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd 0 gm_out k=11.21
 xr2 n2p n2n r2p r2n vtune vbpt vbns vdd 0 gm_in
 l2p n2p c2p 1e9
 l2n n2n c2n 1e9
@@ -73,12 +73,12 @@ ii2p 0 n2p dc 0 ac {inj}
 ii2n 0 n2n dc 0 ac {inj}
 ir2p 0 c2p dc 0 ac {1-inj}
 ir2n 0 c2n dc 0 ac {1-inj}
-xcm2 c2p c2n vcm vbn pdb vdd 0 cm_reg
+xcm2 c2p c2n vcm vbn pdb vdd 0 cm_reg drive=2
 
 * n3: t2 writes, t3 reads
 xk3 n3p n3n 0 env_caps
 xw32 dp dn n3p n3n vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd 0 gm_out k=5.05
-xr3 n3p n3n r3p r3n vtune vbpt vbns vdd 0 gm_in
+xr3 n3p n3n r3p r3n vtune vbpt vbns vdd 0 gm_in cd=0.277p lrd=260u
 l3p n3p c3p 1e9
 l3n n3n c3n 1e9
 ii3p 0 n3p dc 0 ac {inj}
@@ -88,26 +88,26 @@ ir3n 0 c3n dc 0 ac {1-inj}
 xcm3 c3p c3n vcm vbn pdb vdd 0 cm_reg
 
 * n4: t2 and t5 write, t4 reads
-xk4 n4p n4n 0 env_caps
+xk4 n4p n4n 0 env_caps wf=56.54u wg=29.4u
 xw42 dp dn n4p n4n vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd 0 gm_out k=9.84
-xw45 dp dn n4n n4p vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd 0 gm_out k=5.90
-xr4 n4p n4n r4p r4n vtune vbpt vbns vdd 0 gm_in
+xw45 dp dn n4n n4p vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd 0 gm_out k=8.85
+xr4 n4p n4n r4p r4n vtune vbpt vbns vdd 0 gm_in cd=0.198p lrd=378u nt=2
 l4p n4p c4p 1e9
 l4n n4n c4n 1e9
 ii4p 0 n4p dc 0 ac {inj}
 ii4n 0 n4n dc 0 ac {inj}
 ir4p 0 c4p dc 0 ac {1-inj}
 ir4n 0 c4n dc 0 ac {1-inj}
-xcm4 c4p c4n vcm vbn pdb vdd 0 cm_reg
+xcm4 c4p c4n vcm vbn pdb vdd 0 cm_reg drive=2
 
 * n5: t1, t2, t3, t4 and t5 damping write, t5 and the output stage read
-xk5 n5p n5n 0 env_caps
-xw51 dp dn n5p n5n vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd 0 gm_out k=21.14
+xk5 n5p n5n 0 env_caps wf=56.54u wg=29.4u
+xw51 dp dn n5p n5n vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd 0 gm_out k=19.03
 xw52 dp dn n5n n5p vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd 0 gm_out k=23.45
-xw53 dp dn n5n n5p vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd 0 gm_out k=21.15
-xw54 dp dn n5p n5n vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd 0 gm_out k=24.70
-xw55 dp dn n5n n5p vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd 0 gm_out k=12.56
-xr5 n5p n5n r5p r5n vtune vbpt vbns vdd 0 gm_in
+xw53 dp dn n5n n5p vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd 0 gm_out k=11.63
+xw54 dp dn n5p n5n vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd 0 gm_out k=37.05
+xw55 dp dn n5n n5p vbpc vbnc vbpc1 vbpc2 vbpc3 vbnc1 vbnc2 vbnc3 vdd 0 gm_out k=18.84
+xr5 n5p n5n r5p r5n vtune vbpt vbns vdd 0 gm_in cd=0.177p lrd=378u nt=2
 xbuf n5p n5n vcm sump sumn out vbp vdd 0 out_buf
 xamp sump sumn out vbp vbpc pd vdd 0 opamp2
 cadc out 0 2p
@@ -117,7 +117,7 @@ ii5p 0 n5p dc 0 ac {inj}
 ii5n 0 n5n dc 0 ac {inj}
 ir5p 0 c5p dc 0 ac {1-inj}
 ir5n 0 c5n dc 0 ac {1-inj}
-xcm5 c5p c5n vcm vbn pdb vdd 0 cm_reg
+xcm5 c5p c5n vcm vbn pdb vdd 0 cm_reg drive=2
 
 .control
 set num_threads=1

@@ -1,7 +1,7 @@
 import pytest
 
 from touvra.review import starts as module
-from touvra.review.starts import level, read_levels, static, switched
+from touvra.review.starts import level, read_levels, spanwise
 from touvra.waveform import MeasurementError
 
 RAW = """Title: Touvra operating point
@@ -56,8 +56,8 @@ def test_levels_in_corner_order():
 def test_rails():
     assert level(corners(0.001, -0.002, 0.003), "node") == "0"
     assert level(corners(2.699, 3.3, 3.601), "node") == "vdd"
-    assert static(corners(0.0, 0.0, 0.0), "node") == "v(node)=0"
-    assert static(corners(2.7, 3.3, 3.6), "node") == "v(node)={vdd}"
+    assert spanwise([corners(0.0, 0.0, 0.0)] * 4, "node") == "v(node)=0"
+    assert spanwise([corners(2.7, 3.3, 3.6)] * 4, "node") == "v(node)={vdd}"
     # the supply of another corner is no rail
     assert level(corners(3.3, 3.3, 3.3), "node") == "level(3.30, 3.30, 3.30)"
 
@@ -67,12 +67,31 @@ def test_missing_node_fails():
         level(corners(1.0, 1.0, 1.0), "other")
 
 
-def test_switched_line_follows_its_group():
+def test_node_takes_its_span_level():
     on = corners(1.19, 1.13, 1.06)
     off = corners(0.0, 0.0, 0.0)
-    assert switched(on, off, "node", 1) == "v(node)={(1-c3)*(1-c4)*level(1.19, 1.13, 1.06)}"
-    assert switched(off, on, "node", 3) == "v(node)={(1-(1-c3*c4))*level(1.19, 1.13, 1.06)}"
-    assert switched(on, on, "node", 2) == "v(node)={level(1.19, 1.13, 1.06)}"
+    assert spanwise([on, off, off, off], "node") == "v(node)={(1-c3)*(1-c4)*level(1.19, 1.13, 1.06)}"
+    assert spanwise([off, off, off, on], "node") == "v(node)={c3*c4*level(1.19, 1.13, 1.06)}"
+    assert spanwise([on, on, on, on], "node") == "v(node)={level(1.19, 1.13, 1.06)}"
+    rail = corners(2.7, 3.3, 3.6)
+    assert spanwise([off, rail, on, rail], "node") == (
+        "v(node)={c3*(1-c4)*vdd + (1-c3)*c4*level(1.19, 1.13, 1.06) + c3*c4*vdd}")
+
+
+def test_span_levels_in_span_order():
+    first, second = corners(0.91, 0.89, 0.88), corners(0.95, 0.93, 0.92)
+    assert spanwise([first, first, second, first], "node") == (
+        "v(node)={(1-c3)*(1-c4)*level(0.91, 0.89, 0.88) + c3*(1-c4)*level(0.91, 0.89, 0.88)"
+        " + (1-c3)*c4*level(0.95, 0.93, 0.92) + c3*c4*level(0.91, 0.89, 0.88)}")
+    assert spanwise([second, second, first, second], "node") == (
+        "v(node)={(1-c3)*(1-c4)*level(0.95, 0.93, 0.92) + c3*(1-c4)*level(0.95, 0.93, 0.92)"
+        " + (1-c3)*c4*level(0.91, 0.89, 0.88) + c3*c4*level(0.95, 0.93, 0.92)}")
+
+
+def test_span_missing_a_node_fails():
+    with pytest.raises(MeasurementError, match="no node node"):
+        spanwise([corners(1.0, 1.0, 1.0), corners(1.0, 1.0, 1.0, name="other"),
+                  corners(1.0, 1.0, 1.0), corners(1.0, 1.0, 1.0)], "node")
 
 
 def test_deck_names_the_corner_and_code(tmp_path):
@@ -153,3 +172,43 @@ def test_deck_copies(tmp_path):
         module.deck_copies(write(tmp_path / "none.sp", "title\nxr1 a b gm_in\n"))
     with pytest.raises(MeasurementError, match="no "):
         module.deck_copies(tmp_path / "absent.sp")
+
+
+def tap_points(shift=0.0):
+    taps = [1.90, 1.93, 1.97, 2.01, 2.06, 2.11, 2.16, 2.22]
+    return {corner: {f"xdut.xdac.tap{index}": value + offset + shift
+                     for index, value in enumerate(taps)}
+            for corner, offset in (("slow_cold", -0.2), ("typical", 0.0), ("fast_hot", 0.1))}
+
+
+def evaluate(line, code, corner=1):
+    """The start of a tree line at a code, with level() picking one corner."""
+    expression = line.split("=", 1)[1].strip("{}")
+    names = {f"c{bit}": (code >> bit) & 1 for bit in range(3)}
+    names["level"] = lambda *values: values[corner]
+    return eval(expression, {"__builtins__": {}}, names)
+
+
+def test_tree_starts_at_the_selected_tap():
+    points = tap_points()
+    lines = {line.split("=", 1)[0]: line for line in module.tree(points)}
+    assert set(lines) == {f"v(xdut.xdac.{name})" for name in
+                          ("a0", "a1", "a2", "a3", "b0", "b1", "c0")} | {"v(xdut.vtune)"}
+    for code in range(8):
+        tap = points["typical"][f"xdut.xdac.tap{code}"]
+        assert evaluate(lines["v(xdut.vtune)"], code) == pytest.approx(tap, abs=1e-3)
+        assert evaluate(lines["v(xdut.xdac.c0)"], code) == pytest.approx(tap, abs=1e-3)
+        assert evaluate(lines["v(xdut.xdac.a3)"], code) == pytest.approx(
+            points["typical"][f"xdut.xdac.tap{6 + (code & 1)}"], abs=1e-3)
+        assert evaluate(lines["v(xdut.xdac.b0)"], code) == pytest.approx(
+            points["typical"][f"xdut.xdac.tap{code & 3}"], abs=1e-3)
+    # the corners keep their order
+    assert evaluate(lines["v(xdut.vtune)"], 5, corner=0) == pytest.approx(2.11 - 0.2, abs=1e-3)
+    assert evaluate(lines["v(xdut.vtune)"], 5, corner=2) == pytest.approx(2.11 + 0.1, abs=1e-3)
+
+
+def test_tree_refuses_a_missing_tap():
+    points = tap_points()
+    del points["typical"]["xdut.xdac.tap6"]
+    with pytest.raises(MeasurementError, match="tap6"):
+        module.tree(points)

@@ -28,8 +28,10 @@ NODESET = Path("tb") / "starts.inc"
 
 
 # when its operating-point search fails, ngspice falls back on a transient; this one ramps the
-# supplies over 10 us and runs to 40 us, so that the slow nodes settle before the analysis
-OPTRAN = "optran 1 1 1 20n 40u 10u"
+# supplies over 10 us and runs to 40 us, so that the slow nodes settle before the analysis. gmin
+# and source stepping are skipped: wherever the direct search failed they failed too, after about
+# four minutes a run, and the fallback after them gave the same waveform within 0.05 mV
+OPTRAN = "optran 1 0 0 20n 40u 10u"
 FALLBACK = "Transient op started"
 
 

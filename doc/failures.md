@@ -169,6 +169,42 @@ floating series pair instead. In the same trial each switched group's mirror inp
 always-on lines, which brought codes 16 and 24 to 2.1 and 1.2 % but slowed code 0 (3.82 to 4.14 us
 at slow_cold, over tpk_short) for a cause not found, and was dropped.
 
+**THD under mismatch at slow_cold and fast_hot.** The mismatch samples were first judged at
+typical only, and with the tone's maximum step at a 36th of its period (see Benches). With a 100th,
+the circuit of commit 6432fc0 read 1.120 and 1.216 % at the 4 us code in slow_cold samples 3 and 6
+(0.945 % nominal; signoff sim signoff/touvra.toml thd --corner slow_cold --samples 10, stopped
+after six samples). The circuit that followed it (N4 scaled, the op-amp's own sink diode, the
+matched bias lines) read 0.57 to 0.96 % at slow_cold and 0.73 to 0.88 % at fast_hot, and slow_cold
+sample 9 gave no 20 us figure: its code-22 step stopped on "timestep too small" after the
+transient fallback. In its
+worst slow_cold sample (seed 9) the third harmonic was 0.81 % and the second 0.51 %, with 50 mV of
+common mode at the tone on N5 and 20 mV on N2 and N4 (tone run of the whole macro, 100 steps a
+period, every node pair saved). Halving one transconductor's load swing at a time (its r_d' and
+output weights doubled) moved the nominal slow_cold THD from 0.60 % to 0.46 % for T4, 0.49 % for
+T5 and under 0.02 points for T0 to T3, so T4 and T5 set the third harmonic. The second harmonic
+follows the node common mode: a node pair's mismatch turns the differential swing into common
+mode at the tone, which mixes with the signal in the next copies. The fixes:
+
+- T4 and T5 run their loads at half r_eff (two unit triode fingers, load resistors halved) with
+  r_d' at 0.75 of the unit's and 1.5 times the output weights. T0, T1 and T3 give back the copy
+  current, with r_d' and their weights at 0.65, 0.9 and 0.55. Supply current at code 0 went from
+  498.3 to 497.8 uA (typical), and the noise bench fell from 586.6 / 525.7 / 670.3 to 581.9 /
+  523.1 / 653.7 uV.
+- The regulators of N2, N4 and N5 run at twice the drive, which halved N5's common mode at the
+  tone (43 to 21 mV in the seed-9 sample) and its second harmonic (0.48 to 0.28 %). At twice the
+  sink width the common-mode loops fell to 30 deg at fast_hot. Twice the capacitance to ground on
+  those nodes (1.3 pF a side, the floating pairs 0.4 pF smaller) brought them back to 45 deg, and
+  halving the sense diode in place of doubling the sinks, which keeps the gate load on y, to 52.6
+  deg.
+
+Two attempts were dropped. The same gains set by r_d' alone (T4 and T5 at 1.5 times r_d') met
+THD but raised the noise bench to 615.1 / 537.3 / 723.2 uV, because the tails, M1 and M_t are
+referred to the input through r_d'. A triode device 1.5 times as wide in T4 and T5 kept the noise
+but gave 1.37 to 1.54 times the unit's conductance over the taps and corners, so T4 and T5 no
+longer tracked the others. Scratch tone runs in this note used the whole macro at slow_cold, code
+1, with the seed-9 draws; the supply and noise figures are from the supply deck and the noise
+bench on each variant.
+
 **Noise row missed after three attempts.** The output noise stays above 400 uV at every corner.
 The attempts, with their figures at codes 0 and 31 from `make noise-groups`, are: copies at a quarter
 of the density with the first-stage gain at 0.35 (586 and 601 uV at typical, rejected for THD);
@@ -562,6 +598,36 @@ clipped (THD 4 %). Each input now steps by half of the differential step.
 only by its transient fallback, which left slow modes unsettled, so steps at 5 us rode on a drift of
 up to 140 mV. The steps now wait 20 us or four estimated peak times, and the bench refuses a record
 whose output moves by more than 1 mV before the step.
+
+**THD read a tenth low.** The thd bench held the tone's maximum step at a 36th of its period, a
+quarter of the ninth harmonic's, which the fit resolves but the integration does not. THD at the
+code nearest 4 us and 20 us against steps per period, on the circuit before the fixes above
+(signoff sim signoff/touvra.toml thd --corner C --samples 0, schematic):
+
+| steps per period | slow_cold, 4 us | slow_cold, 20 us | fast_hot, 4 us | fast_hot, 20 us |
+|---|---|---|---|---|
+| 36 | 0.5336 % | 0.1997 % | 0.692 % | 0.2951 % |
+| 100 | 0.5933 % | 0.2346 % | 0.7635 % | 0.3393 % |
+| 200 | 0.5983 % | 0.2368 % | 0.7701 % | 0.3425 % |
+| 400 | 0.5991 % | 0.2372 % | 0.7715 % | 0.3432 % |
+
+The bench now holds a 100th, within 0.007 points of a 200th at both corners and codes.
+
+**Operating points from the transient fallback at span 2.** In the mismatch samples at
+slow_cold, ngspice's direct search missed the operating point at codes 21 and 22 (span 2), and its
+gmin and source stepping failed too, after about four minutes a run. The transient fallback that
+followed was not the operating point: its supply ramp charges the channel node of each phase lead
+(two NMOS gates in series, held only by junctions) to about 0.9 V, where the DC solution has it at
+VSS, and OUT sat 6 to 22 mV from its DC level. From that state the code-22 step of slow_cold
+sample 8 stopped on "timestep too small" at node inp after 8 us. The starts (make starts) came
+from codes 0 and 31 and left the output copies' finger groups to the search. They now come from
+the first code of each span, picked by the span pins, and include the inner nodes of every finger
+group and the tune DAC's tree. Six runs that had fallen back (slow_cold samples 1, 2 and 3 at
+codes 21 and 22, fast_hot sample 5 at code 0, typical sample 1 at code 25) then found their
+operating points directly; the finger groups' nodes alone made the difference in slow_cold sample
+1 at code 21. The command benches also skip gmin and source stepping before the fallback: where
+they were tried they failed, and a code-22 step ran 5 min 53 s with them against 2 min 5 s without,
+to the same waveform within 0.05 mV.
 
 **Vectors lost between analyses.** `let` vectors made in one plot are not visible after `op`, `ac`
 or `noise` opens a new plot, so loops printed nothing. Loops now use `foreach` with shell variables,
