@@ -164,6 +164,30 @@ def test_cm_loop_starts_refuse_garbled_or_short_input():
         module.cm_loop_starts(MACRO_STARTS.replace("xt0o.ga", "xt0o.gx"), ["xw10"])
 
 
+def test_first_span_term():
+    spans = ("{(1-c3)*(1-c4)*level(0.84, 1.52, 1.96) + c3*(1-c4)*level(0.83, 1.51, 1.95)"
+             " + (1-c3)*c4*level(0.77, 1.46, 1.91) + c3*c4*vdd}")
+    assert module.first_span(spans) == "{level(0.84, 1.52, 1.96)}"
+    assert module.first_span("{c3*(1-c4)*vdd + c3*c4*vdd}") == "0"
+    assert module.first_span("{(1-c3)*(1-c4)*vdd + c3*c4*level(1.0, 1.1, 1.2)}") == "{vdd}"
+    assert module.first_span("{level(0.91, 0.89, 0.90)}") == "{level(0.91, 0.89, 0.90)}"
+    assert module.first_span("0") == "0"
+    tree = "{(1-c0)*level(1.900, 2.000, 2.100) + c0*level(1.930, 2.030, 2.130)}"
+    assert module.first_span(tree) == tree
+
+
+def test_cm_loop_starts_hold_only_switched_lines_at_their_span():
+    text = MACRO_STARTS + (
+        ".nodeset v(xdut.xfilter.xsa.xcm5.z)={(1-c3)*(1-c4)*level(0.84, 1.52, 1.96)"
+        " + (1-c3)*c4*level(0.77, 1.46, 1.91)}\n"
+        ".nodeset v(xdut.vbpc1)={(1-c3)*(1-c4)*level(1.28, 1.98, 2.41) + c3*(1-c4)*vdd"
+        " + (1-c3)*c4*vdd + c3*c4*vdd}\n")
+    lines = cm_loop_lines(module.cm_loop_starts(text, ["xw10"]))
+    assert ".nodeset v(xcm5.z)={level(0.84, 1.52, 1.96)}" in lines
+    assert (".nodeset v(vbpc1)={(1-c3)*(1-c4)*level(1.28, 1.98, 2.41) + c3*(1-c4)*vdd"
+            " + (1-c3)*c4*vdd + c3*c4*vdd}") in lines
+
+
 def test_deck_copies(tmp_path):
     deck = write(tmp_path / "deck.sp", "title\nxw10 a b c d e gm_out k=1\nxr1 a b gm_in\n"
                  "* xw99 a gm_out\nxw11 a b gm_out k=2\n")
