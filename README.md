@@ -47,16 +47,16 @@ The wake-up bench judges OUT against the running macro's operating point at the 
 
 | block | file | contents |
 |---|---|---|
-| gm_in | netlist/gm_in.spice | degenerated PMOS pair with degenerated tails, 5 uA a side, differential active load with bleed sinks and M_t, phase lead across R_d as two NMOS gates in series |
+| gm_in | netlist/gm_in.spice | degenerated PMOS pair with degenerated tails, 5 uA a side, differential active load with bleed sinks and M_t, phase lead across R_d as two NMOS gates in series; `lrd` sets R_d and `nt` the number of unit triode fingers, with the load resistors divided by it |
 | gm_out | netlist/gm_out.spice | one output pair of weight k, cascoded three-mirror difference in four finger groups, three switched by their cascode gates |
-| cm_reg | netlist/cm_reg.spice | common-mode regulator of one node pair: sense pairs with degenerated devices, proportional sinks and integrating degenerated sources |
+| cm_reg | netlist/cm_reg.spice | common-mode regulator of one node pair: sense pairs with degenerated devices, proportional sinks and integrating degenerated sources; `drive` scales the sinks' gain and the sources' current |
 | bias | netlist/bias.spice | constant-gm generator, start-up, cascoded mirrors, filtered V_CM reference with its boost and bypass timers, V_CM buffer, string references, degenerated tail and sink lines, switched cascode lines with their decode |
 | level_shift | netlist/level_shift.spice | 1.2 V to VDDA shifter |
 | tune_dac | netlist/tune_dac.spice | 8-tap string (rhigh and rppd), 3-bit transmission-gate tree |
 | enable | netlist/enable.spice | release ramp that holds the output copies off until the tune references settle, and slows the span switching of the cascode lines |
 | opamp2 | netlist/opamp2.spice | two-stage Miller op-amp, whose output sink takes its gate from a diode of its own, so that OUT's swing stays off the shared bias lines |
 | out_buf | netlist/out_buf.spice | PMOS followers and the four 100 kohm resistors |
-| section1, biquad_b, biquad_a, filter, touvra | netlist/ | levels above the leaf blocks; biquad_a holds N4 at 0.8 times its former swing, for THD at the first tap of the slowest span |
+| section1, biquad_b, biquad_a, filter, touvra | netlist/ | levels above the leaf blocks; N4 swings 0.8 times its former level, T4 and T5 run their loads at half R_eff, T0, T1 and T3 a higher first-stage gain on smaller output weights, and N2, N4 and N5 have their regulators at twice the drive with 1.3 pF to ground a side, all for THD |
 
 ## Pins
 
@@ -129,12 +129,9 @@ The project needs the `signoff` command, which judges the benches against the sp
 limits at every corner. Only a run whose last line reads SIGNOFF PASS is signed off. While rows are
 pending, `signoff run signoff/touvra.toml` ends SIGNOFF OPEN.
 
-At present `signoff run` stops with an error in its spec check: the locked noise row's
-`out_of_reach` holds the three recorded attempts as texts, which signoff reads as the names of record
-files, and the first is too long for a file name. The spec check then errors for the whole run and
-the faults check with it, so `.ci/run` ends SIGNOFF FAIL. Every bench still runs and writes its
-figures to `build/signoff/touvra/spec/values.csv`; the results below are read from there. The entry
-`touvra:spec:noise` in `signoff/pending` says so.
+The output noise row is out of reach after three recorded attempts. Each attempt has a record in
+`doc/attempts/`, which the locked limits name. The row is measured in every run, printed as unmet
+with its figure and listed in `signoff/pending`, and the Output noise document gives the analysis.
 
 The configuration `signoff/touvra.toml` includes `signoff/touvra.limits.toml`, an exact copy of the
 locked limits, and adds `rshunt=1e10` (10 Gohm from every node to ground) to every simulation,

@@ -2,10 +2,13 @@
 
 The specification, section 1, row 3, limits the output noise at the buffer output to 400 uV rms,
 from `.noise` integrated over 1 kHz to 1 MHz, at every corner and the worst tune code. The filter
-is not there yet. The present circuit gives 666 uV at code 0 and 665 uV at code 31 at fast_hot,
-against 1024 and 1737 uV for the first whole circuit, and the row stays on the pending list. This
-document gives the contribution of each device group at both ends of the tuning range, the
-attempts made, and why the remaining distance is not closed within the supply and THD rows.
+is not there yet. The circuit gives 654 uV at its worst code (code 31 at fast_hot, noise bench),
+against 1024 and 1737 uV at codes 0 and 31 for the first whole circuit, and the row stays on the
+pending list. The device-group tables below come from `make noise-groups` on an earlier cut of the
+present architecture, which gave 666 and 665 uV at codes 0 and 31 at fast_hot. The deck was not
+run on the present circuit. This document gives the contribution of each device group at both
+ends of the tuning range, the attempts made, and why the remaining distance is not closed within
+the supply and THD rows.
 
 ## Method
 
@@ -87,24 +90,10 @@ architecture. The 361 uV outside the input stage alone is 90 % of the limit.
 
 ## Attempts
 
-Each attempt was simulated with `make noise-groups` (typical unless named) and the step and THD
-runs noted. The first two used a stand-in for the bias block with the first circuit's V_CM path,
-which alone gives about 436 uV, so their totals are also given without the bias group.
-
-1. Copies at a quarter of the first circuit's density (fingers above 1.3 um), first-stage gain 0.35
-   at code 0, tails 10 uA a side: 586 uV at code 0 and 601 uV at code 31, 392 and 413 uV without
-   the bias group. Rejected: one transconductor at 0.5 V of input gave 2.7 % THD against 1.1 % at
-   the first circuit's copy density (block transient at typical).
-2. As 1, with tails 12 uA a side and the always-on group twice as long: 573 and 573 uV, 372 and
-   369 uV without the bias group. Rejected: 4.2 % THD at the code nearest 4 us at slow_cold and
-   3.0 % at typical (scratch runs with the project's code search and tone).
-3. The present circuit: copies and M1 at the first circuit's density and 3 um long, first-stage
-   gain a little under 0.243 at code 0, tails 5 uA a side with bleed sinks of 4 uA and M1 at 1 uA,
-   0.3 V of tail degeneration, the filtered V_CM path: 534 and 579 uV at typical, 450 and 517 uV
-   at slow_cold, 666 and 665 uV at fast_hot. A cut between 2 and 3 (gain 0.27, tails 6 uA) gave
-   498 and 486 uV at typical and failed THD at slow_cold (1.09 %).
+Each recorded attempt, with its figures and outcome, is in its own file: `doc/attempts/noise_1.md`, `doc/attempts/noise_2.md` and `doc/attempts/noise_3.md`.
 
 The row stays pending with its best figure, the present circuit's worst code and corner from the
-noise bench: 669 uV at code 7 at fast_hot (579 uV at code 31 at typical, 517 uV at code 31 at
-slow_cold), from the 32-code sweep of the sign-off run. Within each span the noise is highest at
-the edge taps, so the noise bench now runs only the eight span-edge codes.
+noise bench: 654.1 uV at code 31 at fast_hot (582.2 uV at typical and 523.4 uV at slow_cold, code
+31 at both; signoff sim signoff/touvra.toml noise at each corner on commit 9ebd0fc, schematic).
+Within each span the noise is highest at the edge taps, so the noise bench runs only the eight
+span-edge codes.
