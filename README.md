@@ -2,7 +2,7 @@
 
 Touvra is a tunable pulse-shaping filter macro for a barcode-scanner microcontroller on IHP SG13G2.
 It is a fifth-order, fully differential gm-C filter whose step response peaks at a time set by five
-static tune pins, from 2.68 us to 30.1 us at typical (step bench in the `.ci/run` of the Results
+static tune pins, from 2.70 us to 30.1 us at typical (step bench in the `.ci/run` of the Results
 section, schematic). It sits between a photodiode amplifier
 and the ADC, and it implements
 
@@ -73,45 +73,45 @@ The wake-up bench judges OUT against the running macro's operating point at the 
 ## Results
 
 The figures below come from `.ci/run` in a fresh clone of this repository
-(`CI=true HOME=$(mktemp -d) bash .ci/run`) at commit 7a2d136, which runs `signoff run
+(`CI=true HOME=$(mktemp -d) bash .ci/run`) at commit 6f7a224, which runs `signoff run
 signoff/touvra.toml` on the schematic of the whole macro, or the blocks named by each bench, at each
 corner, with every block's wire loads. Corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, 2.7 V,
 -40 C, resistors and capacitors wcs) and fast_hot (ff, 3.6 V, 125 C, bcs). That run ended SIGNOFF
-FAIL because signoff stopped on the locked noise row (Sign-off section); the figures are read from
-its `build/signoff/touvra/spec/values.csv` and the benches' logs. Every row that is not met is in
-`signoff/pending` with its figure and reason.
+OPEN, and the figures are read from its `build/signoff/touvra/spec/values.csv` and the benches'
+logs. Every row that is not met is in `signoff/pending` with its figure and reason.
 
 | row | limit | typical | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
-| shape error at code 16 (function) | 10 % | 4.58 % | 3.49 % | 6.44 % | step |
-| shape error at codes 0, 8, 16, 24 | 10 % | 0.84, 3.24, 4.58, 4.80 % | 1.15, 2.23, 3.49, 3.61 % | 1.90, 4.61, 6.44, 6.64 % | step |
-| peak time at code 0 | at most 4 us | 2.68 us | 3.62 us | 1.92 us | step |
-| peak time at code 31 | at least 20 us | 30.1 us | 40.4 us | 21.2 us | step |
-| seams, slower over faster peak time (project row) | 1.00 to 1.10 | 1.032 to 1.049 | 1.031 to 1.045 | 1.054 to 1.069 | step |
-| shape error, code nearest 4 us (project row) | 10 % | 3.68 % | 1.72 % | 3.02 % | thd |
-| shape error, code nearest 20 us (project row) | 10 % | 3.46 % | 1.12 % | 2.39 % | thd |
-| THD, code nearest 4 us, 1 Vpp | 1 % | 0.18 % | 0.53 % | 0.69 % | thd |
-| THD, code nearest 20 us, 1 Vpp | 1 % | 0.41 % | 0.20 % | 0.30 % | thd |
-| THD under mismatch, 10 samples, 4 us / 20 us | 1 % | 0.18 to 0.28 % / 0.42 to 0.55 % | | | thd |
-| output noise, 1 kHz to 1 MHz, worst code | 400 uV | 587 uV | 526 uV | 670 uV | noise |
-| supply current at code 0 | 500 uA | 498.3 uA | | | supply |
-| supply current under mismatch, 10 samples (project row) | 500 uA | 476.3 to 510.8 uA | | | supply |
-| power-down current | 2 uA | 0.0023 uA | 0.0018 uA | 0.075 uA | powerdown |
-| wake-up at the 4 us code, against the running level | 60 us | 10.5 us | 18.1 us | 5.1 us | wakeup |
+| shape error at code 16 (function) | 10 % | 4.16 % | 3.09 % | 5.46 % | step |
+| shape error at codes 0, 8, 16, 24 | 10 % | 1.32, 3.31, 4.16, 4.15 % | 0.96, 2.25, 3.09, 3.02 % | 2.47, 4.78, 5.46, 5.40 % | step |
+| peak time at code 0 | at most 4 us | 2.70 us | 3.63 us | 1.90 us | step |
+| peak time at code 31 | at least 20 us | 30.1 us | 40.5 us | 21.0 us | step |
+| seams, slower over faster peak time (project row) | 1.00 to 1.10 | 1.031 to 1.048 | 1.030 to 1.041 | 1.046 to 1.069 | step |
+| shape error, code nearest 4 us (project row) | 10 % | 2.78 % | 0.97 % | 3.29 % | thd |
+| shape error, code nearest 20 us (project row) | 10 % | 2.85 % | 0.93 % | 2.07 % | thd |
+| THD, code nearest 4 us, 1 Vpp | 1 % | 0.037 % | 0.136 % | 0.494 % | thd |
+| THD, code nearest 20 us, 1 Vpp | 1 % | 0.162 % | 0.127 % | 0.205 % | thd |
+| THD under mismatch, 10 samples, 4 us | 1 % | 0.048 to 0.105 % | 0.145 to 0.286 % | 0.438 to 0.572 % | thd |
+| THD under mismatch, 10 samples, 20 us | 1 % | 0.182 to 0.319 % | 0.152 to 0.458 % | 0.198 to 0.340 % | thd |
+| output noise, 1 kHz to 1 MHz, worst code | 400 uV | 582 uV | 523 uV | 654 uV | noise |
+| supply current at code 0 | 500 uA | 497.8 uA | | | supply |
+| supply current under mismatch, 10 samples (project row) | 500 uA | 476.3 to 510.7 uA | | | supply |
+| power-down current | 2 uA | 0.0023 uA | 0.0017 uA | 0.083 uA | powerdown |
+| wake-up at the 4 us code, to within 5 mV of OUT's settled level | 60 us | 10.1 us | 17.6 us | 5.1 us | wakeup |
 | output amplifier phase margin | 45 deg | 77.8 deg | 76.7 deg | 79.2 deg | buffer_loop |
-| common-mode loops, worst node pair | 45 deg | 63.1 deg | 67.1 deg | 56.0 deg | cm_loop |
+| common-mode loops, worst node pair | 45 deg | 60.4 deg | 64.8 deg | 52.7 deg | cm_loop |
 | reference buffers, worst | 45 deg | 71.2 deg | 71.4 deg | 61.4 deg | ref_loop |
 | bias start-up after a 1 ms supply ramp | 20 us | 0 us | 0 us | 0 us | bias_startup |
 
-The mismatch samples are judged at typical only. Run apart on the same circuit (commit 072f0b4,
-`signoff sim signoff/touvra.toml thd --corner slow_cold` and `--corner fast_hot`, ten samples each,
-schematic), THD under mismatch is 0.51 to 0.90 % (4 us) and 0.19 to 0.33 % (20 us) at slow_cold,
-where sample 9 gives no 20 us figure because its code-22 run lost its operating point, and 0.66 to
-0.80 % and 0.29 to 0.50 % at fast_hot; at slow_cold code 0 peaks at 3.36 to 3.86 us in those samples
-(the pending entry mismatch_at_corners). The common-mode loop deck's
-V_CM sits at 0.805 V at slow_cold, because its 1 Gohm shunts load the V_CM filter (Sign-off
-section). The bias start-up reads 0 us because the generator is within 5 % of its final current
-before the supply ramp ends.
+The codes nearest 4 us are 5, 1 and 9 and the codes nearest 20 us 26, 22 and 30 (typical,
+slow_cold, fast_hot); each mismatch sample searches its own. THD is taken over four periods of a
+tone at the gain peak, with the simulator's step at most a hundredth of the tone's period. The
+wake-up bench judges OUT against the running macro's operating point at the same code (1 Tohm
+shunts in both runs), which is the level that OUT settles at. The step rows under mismatch are not
+judged: at slow_cold the thd bench's code search puts code 0 at 3.38 to 3.90 us over the ten
+samples (the pending entry mismatch_at_corners). The common-mode loop deck's V_CM sits at 0.805 V
+at slow_cold, because its 1 Gohm shunts load the V_CM filter (Sign-off section). The bias start-up
+reads 0 us because the generator is within 5 % of its final current before the supply ramp ends.
 
 The model rows (coverage of 4 to 20 us, peak flatness, model agreement) wait for the error and noise
 model and are listed as not built. So are the layout of biquad A, its configuration of kind analog,
@@ -120,7 +120,7 @@ the DAC-tap fault and the layout fault.
 ![Step response at typical](doc/step_typical.png)
 
 `doc/step_typical.png` is generated by `python3 -m touvra.plot step` (what `make plot` runs) from the
-step bench's records at typical in the `.ci/run` above (commit 7a2d136, schematic). The
+step bench's records at typical in the `.ci/run` above (commit 6f7a224, schematic). The
 dashed lines are the ideal H(s), time-scaled to each code's peak time and scaled to its peak.
 
 ## Sign-off
@@ -140,26 +140,27 @@ uses 1 Gohm for the same reason, which loads the V_CM filter's held node so that
 sits at 0.805 V at slow_cold against about 0.91 V in the macro (doc/failures.md, Common mode), and
 the power-down bench, which needs no operating point, makes the shunts negligible (1e15 ohm) so that they do not add to the leakage it measures.
 
-`.ci/run` on this 8-core machine took 17 min 14 s at commit 7a2d136, with nothing else running.
-The minutes of each bench run in that run (wall time of each ngspice job; the step bench runs two
-ngspice at once, the thd and supply samples up to eight), printed by `python3 -m
-touvra.review.run_times`:
+`.ci/run` on this 8-core machine took 35 min 35 s at commit 6f7a224, with nothing else running,
+over the 30 minutes that CI aims at. The thd bench's thirty mismatch samples, ten at each corner,
+take half of the run time. The minutes of each bench run in that run (wall time of each ngspice job;
+the step bench runs two ngspice at once, the thd and supply samples up to eight), printed by
+`python3 -m touvra.review.run_times`:
 
 | bench | typical | slow_cold | fast_hot | mismatch samples | total |
 |---|---|---|---|---|---|
-| bias_startup | 2.1 | 2.0 | 2.0 |  | 6.0 |
-| buffer_loop | 0.3 | 0.3 | 0.2 |  | 0.8 |
-| cm_loop | 0.4 | 0.5 | 0.6 |  | 1.5 |
-| noise | 2.4 | 2.3 | 2.4 |  | 7.0 |
-| powerdown | 5.3 | 5.3 | 5.1 |  | 15.7 |
-| ref_loop | 0.3 | 0.4 | 0.2 |  | 0.9 |
-| step | 3.3 | 3.1 | 3.2 |  | 9.6 |
-| supply | 0.2 |  |  | 10 runs, 0.3 to 0.4, 2.8 in all | 3.1 |
-| thd | 3.7 | 3.6 | 3.8 | 10 runs, 1.6 to 5.2, 26.5 in all | 37.6 |
-| wakeup | 7.5 | 7.4 | 7.2 |  | 22.1 |
-| all |  |  |  |  | 104.3 |
+| bias_startup | 2.7 | 2.5 | 2.8 |  | 8.0 |
+| buffer_loop | 0.4 | 0.6 | 0.3 |  | 1.3 |
+| cm_loop | 0.7 | 0.8 | 0.7 |  | 2.2 |
+| noise | 5.6 | 5.8 | 8.2 |  | 19.7 |
+| powerdown | 8.2 | 8.8 | 8.5 |  | 25.6 |
+| ref_loop | 0.3 | 0.4 | 0.4 |  | 1.1 |
+| step | 4.6 | 4.4 | 4.6 |  | 13.6 |
+| supply | 0.5 |  |  | 10 runs, 0.3 to 1.0, 5.4 in all | 5.9 |
+| thd | 5.6 | 5.5 | 6.3 | 30 runs, 2.2 to 7.8, 104.7 in all | 122.0 |
+| wakeup | 12.0 | 12.5 | 11.8 |  | 36.3 |
+| all |  |  |  |  | 235.8 |
 
-The planted fault reruns the step bench at typical (about 2 minutes).
+The planted fault reruns the step bench at typical (203 s in that run).
 
 ## Set-up
 
@@ -204,5 +205,6 @@ release window opens once VCM has settled.
 - `doc/design_review.rst`: the design review's findings, their fixes and the runs that show them.
 - `doc/crossings.md`: the crossings run, its cases, limits and results, and what failed there.
 - `doc/failures.md`: design failures met and their fixes.
-- `doc/noise.md`: the output noise by device group, for the first circuit and the present one, and
-  why the noise row is not met.
+- `doc/noise.md`: the output noise by device group, for the first circuit and an earlier cut of the
+  present one, and why the noise row is not met.
+- `doc/attempts/`: the three recorded attempts at the output noise row, one file each.

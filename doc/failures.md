@@ -188,14 +188,18 @@ mode at the tone, which mixes with the signal in the next copies. The fixes:
 - T4 and T5 run their loads at half r_eff (two unit triode fingers, load resistors halved) with
   r_d' at 0.75 of the unit's and 1.5 times the output weights. T0, T1 and T3 give back the copy
   current, with r_d' and their weights at 0.65, 0.9 and 0.55. Supply current at code 0 went from
-  498.3 to 497.8 uA (typical), and the noise bench fell from 586.6 / 525.7 / 670.3 to 581.9 /
-  523.1 / 653.7 uV.
+  498.3 to 497.8 uA (typical), and the noise bench fell from 586.6 / 525.7 / 670.3 to 582.2 /
+  523.4 / 654.1 uV (.ci/run of 6f7a224).
 - The regulators of N2, N4 and N5 run at twice the drive, which halved N5's common mode at the
   tone (43 to 21 mV in the seed-9 sample) and its second harmonic (0.48 to 0.28 %). At twice the
   sink width the common-mode loops fell to 30 deg at fast_hot. Twice the capacitance to ground on
   those nodes (1.3 pF a side, the floating pairs 0.4 pF smaller) brought them back to 45 deg, and
-  halving the sense diode in place of doubling the sinks, which keeps the gate load on y, to 52.6
-  deg.
+  halving the sense diode in place of doubling the sinks, which keeps the gate load on y, to 52.7
+  deg (.ci/run of 6f7a224; 56.0 deg before the change).
+
+In the .ci/run of 6f7a224 the ten samples read 0.048 to 0.105 %, 0.145 to 0.286 % and 0.438 to
+0.572 % at the 4 us code and 0.182 to 0.319 %, 0.152 to 0.458 % and 0.198 to 0.340 % at the 20 us
+code (typical, slow_cold, fast_hot), against 1 %.
 
 Two attempts were dropped. The same gains set by r_d' alone (T4 and T5 at 1.5 times r_d') met
 THD but raised the noise bench to 615.1 / 537.3 / 723.2 uV, because the tails, M1 and M_t are
@@ -611,7 +615,10 @@ code nearest 4 us and 20 us against steps per period, on the circuit before the 
 | 200 | 0.5983 % | 0.2368 % | 0.7701 % | 0.3425 % |
 | 400 | 0.5991 % | 0.2372 % | 0.7715 % | 0.3432 % |
 
-The bench now holds a 100th, within 0.007 points of a 200th at both corners and codes.
+The bench now holds a 100th, within 0.007 points of a 200th at both corners and codes. On the
+circuit after the fixes (commit 9ebd0fc, same command with the bench at 100 and at 200 steps) it
+read 0.1362 and 0.1311 % (4 us) and 0.1274 and 0.1306 % (20 us) at slow_cold, 0.4940 and 0.4917 %
+and 0.2050 and 0.2048 % at fast_hot.
 
 **Operating points from the transient fallback at span 2.** In the mismatch samples at
 slow_cold, ngspice's direct search missed the operating point at codes 21 and 22 (span 2), and its
