@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from touvra.benches.macro import level_shift_start, nearest_code
+from touvra.benches.macro import nearest_code
 
 
 def peaks_from(times):
@@ -67,19 +67,3 @@ def test_rejects_a_target_that_is_not_positive():
     peak, _ = peaks_from(geometric())
     with pytest.raises(ValueError):
         nearest_code(peak, 0.0)
-
-
-def test_level_shift_start_follows_each_bit():
-    lines = level_shift_start(10).splitlines()
-    assert lines[0] == ".nodeset v(xdut.pdh)=0 v(xdut.pdhb)={vdd}"
-    # code 10 is 01010: bits 1 and 3 high, 0, 2 and 4 low
-    assert lines[1] == ".nodeset v(xdut.t0)={0*vdd} v(xdut.t0b)={1*vdd}"
-    assert lines[2] == ".nodeset v(xdut.t1)={1*vdd} v(xdut.t1b)={0*vdd}"
-    assert lines[4] == ".nodeset v(xdut.t3)={1*vdd} v(xdut.t3b)={0*vdd}"
-    assert lines[5] == ".nodeset v(xdut.t4)={0*vdd} v(xdut.t4b)={1*vdd}"
-
-
-@pytest.mark.parametrize("code", [-1, 32])
-def test_level_shift_start_refuses_a_code_out_of_range(code):
-    with pytest.raises(ValueError):
-        level_shift_start(code)

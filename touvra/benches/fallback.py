@@ -4,9 +4,8 @@ import os
 import sys
 from pathlib import Path
 
-from ..waveform import MeasurementError
+from ..waveform import TRANSIENT_FALLBACK, MeasurementError
 
-STARTED = "Transient op started"
 # ngspice names every analysis it begins with this line, whatever its solver
 ANALYSIS = "Direct Linear Solver"
 
@@ -15,7 +14,7 @@ def fallbacks(text):
     """Number of analyses in an ngspice log whose operating point came from the transient fallback."""
     if ANALYSIS not in text:
         raise MeasurementError("the log holds no analysis")
-    return text.count(STARTED)
+    return text.count(TRANSIENT_FALLBACK)
 
 
 def report(path):

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from ..ideal import peak_value
 from ..measure import shape_error, step_peak
-from ..waveform import MeasurementError, operating_level, read_wrdata
+from ..waveform import TRANSIENT_FALLBACK, MeasurementError, operating_level, read_wrdata
 from .step import settled_output
 
 PARENTS = ["section1", "biquad_b", "biquad_a", "filter", "touvra"]
@@ -32,23 +32,6 @@ NODESET = Path("tb") / "starts.inc"
 # and source stepping are skipped: wherever the direct search failed they failed too, after about
 # four minutes a run, and the fallback after them gave the same waveform within 0.05 mV
 OPTRAN = "optran 1 0 0 20n 40u 10u"
-FALLBACK = "Transient op started"
-
-
-
-def level_shift_start(code):
-    """Starts of the level shifters' outputs for a code with PD low, as .nodeset lines.
-
-    Their keepers latch, and started from zero ngspice misses the operating point at fast_hot
-    for some codes. Each output starts at the rail that its pin sets.
-    """
-    if not 0 <= code < CODES:
-        raise ValueError(f"tune code {code!r} is outside 0 to {CODES - 1}")
-    lines = [".nodeset v(xdut.pdh)=0 v(xdut.pdhb)={vdd}"]
-    for bit in range(5):
-        high = (code >> bit) & 1
-        lines.append(f".nodeset v(xdut.t{bit})={{{high}*vdd}} v(xdut.t{bit}b)={{{1 - high}*vdd}}")
-    return "\n".join(lines)
 
 
 CODES = 32
@@ -169,7 +152,7 @@ save out inp inn
         text = log.read_text(errors="replace")
         if result.returncode != 0 or "Error" in text or "error:" in text.lower():
             raise SimulationError(f"{name}: ngspice failed, see {log}")
-        if FALLBACK in text:
+        if TRANSIENT_FALLBACK in text:
             self.fallbacks.append(name)
             print(f"{name}: operating point from the transient fallback, not found directly")
         for output in outputs:

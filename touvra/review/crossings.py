@@ -13,7 +13,7 @@ from touvra.benches.macro import STEP_SIZE, SimulationError, _spiceinit, nearest
 from touvra.benches.step import settled_output
 from touvra.ideal import gain_peak, gain_peak_frequency, peak_value
 from touvra.measure import shape_error, step_peak, thd
-from touvra.waveform import MeasurementError, parse_number, read_wrdata
+from touvra.waveform import TRANSIENT_FALLBACK, MeasurementError, parse_number, read_wrdata
 
 ROOT = Path(__file__).resolve().parents[2]
 OUT = ROOT / "build" / "crossings"
@@ -290,7 +290,6 @@ def prepare(text, corner, params=None, root=ROOT, models=None):
 # ngspice runs
 
 FAILURES = re.compile(r"timestep too small|simulation\(s\) aborted|\berror\b", re.IGNORECASE)
-TRANSIENT_OP = "Transient op started"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)(?:\s.*)?$")
 
 
@@ -365,7 +364,7 @@ class Runner:
         text = simulate(self._deck(run, case.corner, run.params), folder, ["step.txt"])
         _, figures = _step_figures(read_wrdata(folder / "step.txt"))
         # a fallback leaves V_CM's 600 us hold filter short of its level, so V_CM is marked
-        figures["transient_op"] = float(TRANSIENT_OP in text)
+        figures["transient_op"] = float(TRANSIENT_FALLBACK in text)
         return figures, 1
 
     def thd(self, case, run, folder):

@@ -14,7 +14,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from touvra.benches.macro import PARENTS, _spiceinit
-from touvra.waveform import MeasurementError
+from touvra.waveform import TRANSIENT_FALLBACK, MeasurementError
 
 CELLS = ["gm_in", "gm_out", "cm_reg", "bias", "level_shift", "tune_dac", "enable", "opamp2",
          "out_buf"]
@@ -27,7 +27,6 @@ CORNERS = {
 SPANS = (0, 8, 16, 24)
 # span k is selected while this is 1
 SPAN_ON = ("(1-c3)*(1-c4)", "c3*(1-c4)", "(1-c3)*c4", "c3*c4")
-FALLBACK = "Transient op started"
 
 FILTER = "xdut.xfilter."
 PAIRS = [FILTER + "n1", FILTER + "n2", FILTER + "xsb.n3", FILTER + "n4", "xdut.n5"]
@@ -351,7 +350,7 @@ def solve(root, folder, corner, code, previous):
     text = (run / "op.log").read_text(errors="replace")
     if result.returncode != 0 or "error" in text.lower():
         raise MeasurementError(f"{run}: ngspice failed, see op.log")
-    if FALLBACK in text:
+    if TRANSIENT_FALLBACK in text:
         raise MeasurementError(f"{run}: operating point only from the transient fallback")
     return read_levels(run / "op.raw")
 
