@@ -46,7 +46,8 @@ Findings of the first review
        of overdrive by the model's threshold (tb/review/gm_tune.sp at typical). R = 600 kohm, 16
        times R_eff at the lowest tap.
      - thd bench, code nearest 4 us: 0.46 % (typical), 0.87 % (slow_cold), 0.94 % (fast_hot) in the sign-off run of .ci/run. The load itself stays linear (0.02 to 0.05 %
-       at 0.5 V input in a block run); the copies reading it now set the THD (R20 below).
+       at 0.5 V input in a block run); the copies reading it now set the THD (R20 below). With T4
+       and T5 at half R_eff (R32): 0.037, 0.136 and 0.494 % (.ci/run of 6f7a224).
      - shown at every corner
    * - R4
      - Taps geometric in (M - 1) gave 13 to 16 % steps near 20 us.
@@ -194,7 +195,9 @@ Findings of the review of the first whole circuit
        fully and under mismatch N5's common mode then swung 49 mV at the tone (doc/failures.md,
        THD at the 4 us code under mismatch at slow_cold): cm_loop 63.4 / 67.3 / 56.0 deg
        (typical / slow_cold / fast_hot, .ci/run of 9c52aea); the cm_loop deck starts from
-       tb/cm_loop_starts.inc (make starts)
+       tb/cm_loop_starts.inc (make starts). With N2, N4 and N5 at twice the drive (R32): seed-9
+       sample at slow_cold N5 common mode at the tone 43 to 21 mV (scratch tone run), cm_loop 60.4 /
+       64.8 / 52.7 deg (.ci/run of 6f7a224)
    * - R15
      - The bias spreads under mismatch (vbp line 0.66 to 1.19 uA); one sample drew 683 uA.
      - high
@@ -387,7 +390,8 @@ one code-0 step run with ngspice's resource report and 32-code step sweeps at th
        (fast_hot); 20 us code 0.17 to 0.94, 0.35 to 0.70 and 0.22 to 0.51 %. With the sink line
        following the tail line (commit 072f0b4, new draws): 4 us code 0.51 to 0.90 %, 0.18 to
        0.28 % and 0.66 to 0.80 %; 20 us code 0.19 to 0.33 % (nine samples: sample 9 lost its
-       code-22 operating point), 0.42 to 0.55 % and 0.29 to 0.50 %
+       code-22 operating point), 0.42 to 0.55 % and 0.29 to 0.50 %. These used the bench's coarse
+       tone step; R32 gives the figures at the converged step
    * - R31
      - At fast_hot the first code of every span had the worst shape, 8.1 to 9.7 % against 10 %.
      - high
@@ -401,11 +405,13 @@ one code-0 step run with ngspice's resource report and 32-code step sweeps at th
        0.92, 2.21, 3.35, 3.41 % at slow_cold. With the string's rhigh part cut to 62.3 kohm
        (commit 072f0b4, tap 0 higher when hot) they read 1.90, 4.61, 6.44 and 6.64 % at fast_hot,
        0.84, 3.24, 4.58 and 4.80 % at typical and 1.15, 2.23, 3.49 and 3.61 % at slow_cold
-       (.ci/run of 7a2d136).
+       (.ci/run of 7a2d136). With the gains rebalanced (R32): 2.47, 4.78, 5.46, 5.40 % at
+       fast_hot, 1.32, 3.31, 4.16, 4.15 % at typical, 0.96, 2.25, 3.09, 3.02 % at slow_cold
+       (.ci/run of 6f7a224).
      - step bench, signoff sim signoff/touvra.toml step at each corner (codes 0, 8, 16, 24 from
        each code's record); wakeup bench at fast_hot; make span-switch at fast_hot
    * - R32
      - THD 1.12 and 1.22 % in slow_cold mismatch samples at the converged tone step.
      - high
      - T4, T5 loads at half r_eff; T0, T1, T3 gains raised; N2, N4, N5 regulators doubled.
-     - thd bench, three corners, ten samples
+     - thd bench, .ci/run of 6f7a224: at most 0.572 %

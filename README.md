@@ -109,8 +109,10 @@ tone at the gain peak, with the simulator's step at most a hundredth of the tone
 wake-up bench judges OUT against the running macro's operating point at the same code (1 Tohm
 shunts in both runs), which is the level that OUT settles at. The step rows under mismatch are not
 judged: at slow_cold the thd bench's code search puts code 0 at 3.38 to 3.90 us over the ten
-samples (the pending entry mismatch_at_corners). The common-mode loop deck's V_CM sits at 0.805 V
-at slow_cold, because its 1 Gohm shunts load the V_CM filter (Sign-off section). The bias start-up
+samples (its coarse code-0 step runs in `signoff sim signoff/touvra.toml thd --corner slow_cold
+--samples 10` on commit 9ebd0fc, schematic; the pending entry mismatch_at_corners). The common-mode
+loop deck's V_CM sat at 0.805 V at slow_cold in the sign-off run of 2925e19, because its 1 Gohm
+shunts load the V_CM filter (Sign-off section); it was not read again on this circuit. The bias start-up
 reads 0 us because the generator is within 5 % of its final current before the supply ramp ends.
 
 The model rows (coverage of 4 to 20 us, peak flatness, model agreement) wait for the error and noise

@@ -590,6 +590,15 @@ default transient fallback stopped on "timestep too small", so cm_stability had 
 
 ## Benches
 
+**Common-mode loop deck's starts at its own span.** When the macro's starts came per span (see
+Operating points from the transient fallback at span 2), the cm_loop deck, which sits at code 16,
+took span 2's levels for every node. At slow_cold its direct search then failed and gmin stepping
+ran for over ten minutes (signoff sim signoff/touvra.toml cm_loop at each corner, stopped by
+timeout). The deck is no copy of the macro at that span: its writers are driven by one quiet
+transconductor. Its starts now hold every node at the first span's level but the switched cascode
+lines, which follow the deck's span, as the old starts did, and the deck finds its point directly at
+every corner (60.4 / 64.8 / 52.7 deg, .ci/run of 6f7a224).
+
 **THD tone twice too large.** The code search stepped each input by a quarter of the 50 mV step, so
 the gain taken from the step peak was half the true gain and the tone came out at 1.9 Vpp at OUT,
 clipped (THD 4 %). Each input now steps by half of the differential step.
