@@ -29,8 +29,10 @@ xrd sa sb vss rppd w=0.5u l={lrd} b=0 ; at 524 um r_d is 272 kohm and r_d' = r_d
 * mim lead falls by a tenth at fast_hot where that load rises, and left the lowest tap 8.6 % off
 * its shape there. The channels meet at lead, which has no resistor: only the junctions of its
 * diffusions tie it to the substrate at vss (in the benches also the shunts of 10 gohm and more;
-* its leakage level was not simulated), so the gates sit about 1.5 v above their channel and stay
-* strongly inverted
+* its leakage level was not simulated). They hold it near vss only in the operating point, where
+* the gates sit about 1.5 v above their channel and stay strongly inverted. A supply ramp leaves
+* it about 0.9 v up, about a threshold under the gates, and the step is then off its shape (the
+* pending entry lead_after_power_up)
 * the pair floats between the sources because gates tied to vss let the input common mode into
 * the load, where the crossed feedback of every section turns it into a growing common-mode
 * oscillation at fast_hot. A 2 mohm resistor from lead to vss was such a path too: after a span

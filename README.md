@@ -31,7 +31,6 @@ keeps the short closed while the reference alone settles the capacitor for about
 constants, so V_CM is within 0.2 mV of its settled level when the low-pass is put back (0.09, 0.13
 and 0.15 mV at typical, slow_cold and fast_hot, `tb/blocks/bias_wake.sp` with plain ngspice, bias
 block alone).
-The wake-up bench judges OUT against the running macro's operating point at the same code.
 
 ## Block diagram
 
@@ -97,7 +96,7 @@ logs. Every row that is not met is in `signoff/pending` with its figure and reas
 | supply current at code 0 | 500 uA | 497.8 uA | | | supply |
 | supply current under mismatch, 10 samples (project row) | 500 uA | 476.3 to 510.7 uA | | | supply |
 | power-down current | 2 uA | 0.0023 uA | 0.0017 uA | 0.083 uA | powerdown |
-| wake-up at the 4 us code, to within 5 mV of OUT's settled level | 60 us | 10.1 us | 17.6 us | 5.1 us | wakeup |
+| wake-up at the 4 us code, to within 5 mV of OUT's settled level, PD released 8 us after a power-up held in power-down | 60 us | 10.1 us | 17.6 us | 5.1 us | wakeup |
 | output amplifier phase margin | 45 deg | 77.8 deg | 76.7 deg | 79.2 deg | buffer_loop |
 | common-mode loops, worst node pair | 45 deg | 60.4 deg | 64.8 deg | 52.7 deg | cm_loop |
 | reference buffers, worst | 45 deg | 71.2 deg | 71.4 deg | 61.4 deg | ref_loop |
@@ -106,8 +105,12 @@ logs. Every row that is not met is in `signoff/pending` with its figure and reas
 The codes nearest 4 us are 5, 1 and 9 and the codes nearest 20 us 26, 22 and 30 (typical,
 slow_cold, fast_hot); each mismatch sample searches its own. THD is taken over four periods of a
 tone at the gain peak, with the simulator's step at most a hundredth of the tone's period. The
-wake-up bench judges OUT against the running macro's operating point at the same code (1 Tohm
-shunts in both runs), which is the level that OUT settles at. The step rows under mismatch are not
+shape rows hold from the operating point, where each phase lead's channel node is near VSS; after
+a power-up that node is left about 0.9 V up, and the function row then fails at fast_hot (pending
+entry lead_after_power_up). The wake-up bench ramps the supplies over 2 us with PD high from every
+node at 0 V and releases PD at 10 us, and judges OUT against the running macro's operating point
+at the same code (1 Tohm shunts in both runs), which is the level that OUT settles at; after a
+long power-down the output takes longer than these figures. The step rows under mismatch are not
 judged: at slow_cold the thd bench's code search puts code 0 at 3.38 to 3.90 us over the ten
 samples (its coarse code-0 step runs in `signoff sim signoff/touvra.toml thd --corner slow_cold
 --samples 10` on commit 9ebd0fc, schematic; the pending entry mismatch_at_corners). The common-mode

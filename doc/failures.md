@@ -645,6 +645,14 @@ operating points directly; the finger groups' nodes alone made the difference in
 they were tried they failed, and a code-22 step ran 5 min 53 s with them against 2 min 5 s without,
 to the same waveform within 0.05 mV.
 
+**Shape after a power-up.** A power-up with PD low (not one of the project's benches) leaves
+each phase lead's channel node about 0.9 V up, about a threshold under the gates, as the transient
+fallback in the previous note does. In that state the step at code 0 is more than 10 % off its shape
+at every corner and the function row (code 16) fails at fast_hot. Cause: the node's only dc path is
+its junctions, so the operating point that every step, THD and loop run starts from, with the node
+near VSS, is not the state that a power-up leaves. Not fixed; the pending entry lead_after_power_up
+holds it. THD in that state and the junction leakage that brings the node back were not simulated.
+
 **Vectors lost between analyses.** `let` vectors made in one plot are not visible after `op`, `ac`
 or `noise` opens a new plot, so loops printed nothing. Loops now use `foreach` with shell variables,
 or address the constant plot (`const.worst`).
