@@ -397,7 +397,8 @@ one code-0 step run with ngspice's resource report and 32-code step sweeps at th
      - high
      - The phase lead across R_d is two NMOS gates in series, their channels joined and held near
        VSS by their junctions in the operating point (a supply ramp leaves the node about a
-       threshold under the gates), which tracks the output copies' gate load over the corners where the
+       threshold under the gates, as in the transient fallback at slow_cold; pending entry
+       lead_after_power_up), which tracks the output copies' gate load over the corners where the
        MIM lead fell 10 % short at cap_bcs. A first cut held the channels through 2 Mohm, which let
        the node common modes oscillate at 200 kHz in span 1 at fast_hot (wake-up 79.9 us); the
        resistor is gone. With N4 scaled (R30), codes 0, 8, 16 and 24 read 2.41, 5.29, 6.98 and

@@ -106,9 +106,10 @@ The codes nearest 4 us are 5, 1 and 9 and the codes nearest 20 us 26, 22 and 30 
 slow_cold, fast_hot); each mismatch sample searches its own. THD is taken over four periods of a
 tone at the gain peak, with the simulator's step at most a hundredth of the tone's period. The
 shape rows hold from the operating point, where each phase lead's channel node is near VSS; after
-a power-up that node is left about 0.9 V up, and the function row then fails at fast_hot (pending
-entry lead_after_power_up). The wake-up bench ramps the supplies over 2 us with PD high from every
-node at 0 V and releases PD at 10 us, and judges OUT against the running macro's operating point
+a power-up that node is left about 0.9 V up (as in ngspice's transient fallback at slow_cold,
+Design failures, Operating points from the transient fallback at span 2), and the function row then
+fails at fast_hot (pending entry lead_after_power_up). The wake-up bench ramps the supplies over 2
+us with PD high from every node at 0 V and releases PD at 10 us, and judges OUT against the running macro's operating point
 at the same code (1 Tohm shunts in both runs), which is the level that OUT settles at; after a
 long power-down the output takes longer than these figures. The step rows under mismatch are not
 judged: at slow_cold the thd bench's code search puts code 0 at 3.38 to 3.90 us over the ten
